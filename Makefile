@@ -1,0 +1,28 @@
+CONFIG := signoff/incus.toml
+CORNER ?= tt
+PYTHON ?= python3
+
+.PHONY: test measure-test signoff sim plots lock clean
+
+test: measure-test signoff
+
+measure-test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+	@echo "open items (signoff/pending):"
+	@cat signoff/pending
+
+sim:
+	@for bench in bpf_ac chan power; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+
+plots:
+	signoff sim $(CONFIG) statespace --corner tt
+	$(PYTHON) tools/plot_statespace.py build/signoff/incus.sim.statespace/spec/statespace/tt docs/statespace.png
+
+lock:
+	signoff lock
+
+clean:
+	rm -rf build/signoff

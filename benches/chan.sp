@@ -1,0 +1,23 @@
+chan: envelope at idle, 1 kHz at 2.5 mV rms, 250 Hz and 4 kHz at 10 mV rms
+.include benches/lib/rig.spice
+* each tone starts and stops at a zero crossing of every tone
+bsrc src 0 v = 0.5 + 3.5355m*sin(2*pi*1k*time)*(time>=20m)*(time<40m) + 14.142m*sin(2*pi*250*time)*(time>=40m)*(time<60m) + 14.142m*sin(2*pi*4k*time)*(time>=60m)*(time<80m)
+
+.control
+set num_threads=1
+op
+let op_v1 = v(xch.v1)
+let op_v2 = v(opeb)
+let op_iout_na = i(vout)*1e9
+echo "op_v1 = $&op_v1"
+echo "op_v2 = $&op_v2"
+echo "op_iout_na = $&op_iout_na"
+save i(vienv) i(vout)
+tran 5u 80m 0 5u
+let ienv = i(vienv)
+set wr_singlescale
+set wr_vecnames
+linearize ienv
+wrdata chan.dat ienv
+.endc
+.end

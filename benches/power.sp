@@ -1,0 +1,24 @@
+power: supply power at a 2.5 mV rms tone, reference current included
+.include benches/lib/rig.spice
+vsrc src 0 dc 0.5 sin(0.5 3.5355m 1k 0 0 0)
+
+.control
+set num_threads=1
+op
+let op_v1 = v(xch.v1)
+let op_v2 = v(opeb)
+let op_iout_na = i(vout)*1e9
+echo "op_v1 = $&op_v1"
+echo "op_v2 = $&op_v2"
+echo "op_iout_na = $&op_iout_na"
+save i(vdd) i(viref) i(vout) v(vdd)
+tran 5u 30m 0 5u
+let isupply = -i(vdd) + i(viref)
+meas tran isup_avg avg isupply from=20m to=30m
+let vsup = v(vdd)
+let p_uw = isup_avg*vsup[length(vsup)-1]*1e6
+let i_na = isup_avg*1e9
+echo "i_supply_na = $&i_na"
+echo "p_uw = $&p_uw"
+.endc
+.end

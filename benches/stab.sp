@@ -1,0 +1,80 @@
+stab: loop gain of every local loop by Tian's method at its port pair
+.include benches/lib/rig.spice
+vsrc src 0 dc 0.5
+* current injection at each probe's driving side
+ii_ls1 0 ls1a dc 0 ac 0
+ii_ls2 0 ls2a dc 0 ac 0
+ii_zero 0 zeroa dc 0 ac 0
+ii_ope 0 opea dc 0 ac 0
+* holds the elimination loop at its trip point for its own run: pushes v2 up until the pull-down takes it
+.param ope_push = 0
+ipush 0 opeb dc {ope_push}
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let op_v1 = v(xch.v1)
+let op_v2 = v(opeb)
+let op_iout_na = i(vout)*1e9
+echo "op_v1 = $&op_v1"
+echo "op_v2 = $&op_v2"
+echo "op_iout_na = $&op_iout_na"
+
+* loop ls1: voltage then current injection, T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))
+alter vp_ls1 acmag = 1
+ac dec 20 0.01 100meg
+alter vp_ls1 acmag = 0
+alter ii_ls1 acmag = 1
+ac dec 20 0.01 100meg
+alter ii_ls1 acmag = 0
+let t = -1/(1 - 1/(2*(ac1.i(vp_ls1)*v(ls1a) - ac1.v(ls1a)*i(vp_ls1)) + ac1.v(ls1a) + i(vp_ls1)))
+let re_t = real(t)
+let im_t = imag(t)
+wrdata stab_ls1.dat re_t im_t
+
+* loop ls2: voltage then current injection, T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))
+alter vp_ls2 acmag = 1
+ac dec 20 0.01 100meg
+alter vp_ls2 acmag = 0
+alter ii_ls2 acmag = 1
+ac dec 20 0.01 100meg
+alter ii_ls2 acmag = 0
+let t = -1/(1 - 1/(2*(ac3.i(vp_ls2)*v(ls2a) - ac3.v(ls2a)*i(vp_ls2)) + ac3.v(ls2a) + i(vp_ls2)))
+let re_t = real(t)
+let im_t = imag(t)
+wrdata stab_ls2.dat re_t im_t
+
+* loop zero: voltage then current injection, T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))
+alter vp_zero acmag = 1
+ac dec 20 0.01 100meg
+alter vp_zero acmag = 0
+alter ii_zero acmag = 1
+ac dec 20 0.01 100meg
+alter ii_zero acmag = 0
+let t = -1/(1 - 1/(2*(ac5.i(vp_zero)*v(zeroa) - ac5.v(zeroa)*i(vp_zero)) + ac5.v(zeroa) + i(vp_zero)))
+let re_t = real(t)
+let im_t = imag(t)
+wrdata stab_zero.dat re_t im_t
+
+* loop ope: voltage then current injection, T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))
+alterparam ope_push = 2n
+reset
+op
+let trip_v1 = v(xch.v1)
+let trip_vth = v(xch.vth)
+let trip_v2 = v(opeb)
+echo "ope trip: v1 $&trip_v1 vth $&trip_vth v2 $&trip_v2"
+alter vp_ope acmag = 1
+ac dec 20 0.01 100meg
+alter vp_ope acmag = 0
+alter ii_ope acmag = 1
+ac dec 20 0.01 100meg
+alter ii_ope acmag = 0
+let t = -1/(1 - 1/(2*(ac7.i(vp_ope)*v(opea) - ac7.v(opea)*i(vp_ope)) + ac7.v(opea) + i(vp_ope)))
+let re_t = real(t)
+let im_t = imag(t)
+wrdata stab_ope.dat re_t im_t
+.endc
+.end

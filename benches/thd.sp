@@ -1,0 +1,22 @@
+thd: core output current at a 10 mV rms, 1 kHz tone
+.include benches/lib/rig.spice
+vsrc src 0 dc 0.5 sin(0.5 14.142m 1k 0 0 0)
+
+.control
+set num_threads=1
+op
+let op_v1 = v(xch.v1)
+let op_v2 = v(opeb)
+let op_iout_na = i(vout)*1e9
+echo "op_v1 = $&op_v1"
+echo "op_v2 = $&op_v2"
+echo "op_iout_na = $&op_iout_na"
+save i(vout)
+tran 2u 30m 0 2u
+let iout = i(vout)
+set wr_singlescale
+set wr_vecnames
+linearize iout
+wrdata thd.dat iout
+.endc
+.end

@@ -1,0 +1,58 @@
+#!/usr/bin/env python3
+"""Writes the measurement test cases in this folder (run from anywhere; output is committed)."""
+
+import math
+import os
+
+import numpy as np
+
+here = os.path.dirname(os.path.abspath(__file__))
+
+
+def write(name, header, columns):
+    with open(os.path.join(here, name), "w") as handle:
+        handle.write(" ".join(header) + "\n")
+        for row in zip(*columns):
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+# tone: 35 nA + 3 nA at 1 kHz, 1% second and 0.5% third harmonic, uneven time steps
+rng = np.random.default_rng(7)
+t = np.cumsum(rng.uniform(2e-6, 8e-6, 6000))
+t = t[t < 25e-3]
+y = 35e-9 + 3e-9 * np.cos(2 * math.pi * 1000 * t + 0.3)
+y += 0.03e-9 * np.cos(2 * math.pi * 2000 * t + 1.1) + 0.015e-9 * np.cos(2 * math.pi * 3000 * t - 0.4)
+write("tone.dat", ["time", "i(vout)"], [t, y])
+
+# band-pass magnitude: f0 = 975 Hz, Q = 1.4, peak gain 1.4
+f = np.logspace(1, 5, 401)
+s = 1j * f / 975.0
+h = 1.4 * (s / 1.4) / (s * s + s / 1.4 + 1)
+write("bandpass.dat", ["frequency", "mag"], [f, np.abs(h)])
+
+# white noise density of 1 uV/rtHz from 100 Hz to 10 kHz
+f = np.logspace(2, 4, 201)
+write("noise.dat", ["frequency", "inoise"], [f, np.full_like(f, 1e-6)])
+
+# loop gain 1000 / ((1 + s/10)(1 + s/1e5)), complex parts
+f = np.logspace(0, 8, 801)
+g = 1000 / ((1 + 1j * f / 10) * (1 + 1j * f / 1e5))
+write("loop.dat", ["frequency", "re_main", "im_main"], [f, g.real, g.imag])
+
+# start-up: valid from 3.2 ms on, after a glitch at 2.9 ms
+t = np.linspace(0, 10e-3, 1001)
+ok = ((t >= 2.5e-3) & ~((t > 2.85e-3) & (t < 3.2e-3))).astype(float)
+write("startup_a.dat", ["time", "ok"], [t, ok])
+# never valid at the end
+ok = ((t > 1e-3) & (t < 9e-3)).astype(float)
+write("startup_b.dat", ["time", "ok"], [t, ok])
+
+# garbled outputs
+with open(os.path.join(here, "garbled.dat"), "w") as handle:
+    handle.write("time i(vout)\n0.0 1.0\n1e-6 2.0\n2e-6 x.5\n3e-6 4.0\n")
+with open(os.path.join(here, "ragged.dat"), "w") as handle:
+    handle.write("time i(vout)\n0.0 1.0\n1e-6 2.0\n2e-6\n3e-6 4.0\n")
+with open(os.path.join(here, "headless.dat"), "w") as handle:
+    handle.write("0.0 1.0\n1e-6 2.0\n2e-6 3.0\n3e-6 4.0\n")
+with open(os.path.join(here, "nan.dat"), "w") as handle:
+    handle.write("time i(vout)\n0.0 1.0\n1e-6 nan\n2e-6 3.0\n3e-6 4.0\n")

@@ -1,0 +1,191 @@
+import math
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import measure  # noqa: E402
+
+cases = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def case(name):
+    return os.path.join(cases, name)
+
+
+# known tone
+
+def test_tone_frequency_amplitude_and_phase():
+    table = measure.read_table(case("tone.dat"))
+    t, y = table["time"], table["i(vout)"]
+    frequency, amplitude, phase, offset = measure.tone_fit(t, y)
+    assert frequency == pytest.approx(1000, rel=1e-3)
+    assert amplitude == pytest.approx(3e-9, rel=5e-3)
+    assert phase == pytest.approx(math.degrees(0.3), abs=1.0)
+    assert offset == pytest.approx(35e-9, rel=1e-3)
+
+
+def test_tone_catches_factor_of_two_and_sign():
+    table = measure.read_table(case("tone.dat"))
+    t, y = table["time"], table["i(vout)"]
+    _, amplitude, phase, _ = measure.tone_fit(t, y)
+    _, doubled, _, _ = measure.tone_fit(t, 2 * y)
+    _, _, flipped, _ = measure.tone_fit(t, -y)
+    assert doubled == pytest.approx(2 * amplitude, rel=1e-3)
+    assert abs((flipped - phase) % 360 - 180) < 1.0
+
+
+def test_thd_of_known_tone():
+    table = measure.read_table(case("tone.dat"))
+    t, y = measure.window(table["time"], table["i(vout)"], 10e-3, 20e-3)
+    assert measure.thd_pct(t, y, 1000) == pytest.approx(100 * math.hypot(0.01, 0.005), rel=1e-2)
+
+
+def test_thd_catches_doubled_harmonic():
+    table = measure.read_table(case("tone.dat"))
+    t, y = measure.window(table["time"], table["i(vout)"], 10e-3, 20e-3)
+    second = 0.03e-9 * np.cos(2 * math.pi * 2000 * t + 1.1)
+    assert measure.thd_pct(t, y + second, 1000) == pytest.approx(100 * math.hypot(0.02, 0.005), rel=1e-2)
+
+
+def test_window_past_the_run_fails():
+    table = measure.read_table(case("tone.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.window(table["time"], table["i(vout)"], 20e-3, 30e-3)
+
+
+# band-pass, noise, loop gain
+
+def test_f0_and_q_of_known_bandpass():
+    table = measure.read_table(case("bandpass.dat"))
+    f0, q, top = measure.f0_q(table["frequency"], table["mag"])
+    assert f0 == pytest.approx(975, rel=2e-3)
+    assert q == pytest.approx(1.4, rel=5e-3)
+    assert top == pytest.approx(1.4, rel=2e-3)
+
+
+def test_f0_q_catch_factor_of_two():
+    table = measure.read_table(case("bandpass.dat"))
+    f0, q, _ = measure.f0_q(2 * table["frequency"], table["mag"])
+    assert f0 == pytest.approx(1950, rel=2e-3)
+    assert q == pytest.approx(1.4, rel=5e-3)
+
+
+def test_bandpass_cut_off_sweep_fails():
+    table = measure.read_table(case("bandpass.dat"))
+    keep = table["frequency"] < 1200
+    with pytest.raises(measure.MeasureError):
+        measure.f0_q(table["frequency"][keep], table["mag"][keep])
+
+
+def test_noise_integral_of_white_density():
+    table = measure.read_table(case("noise.dat"))
+    rms = measure.noise_rms(table["frequency"], table["inoise"], 700, 1400)
+    assert rms == pytest.approx(1e-6 * math.sqrt(700), rel=1e-6)
+    doubled = measure.noise_rms(table["frequency"], 2 * table["inoise"], 700, 1400)
+    assert doubled == pytest.approx(2 * rms, rel=1e-9)
+
+
+def test_noise_outside_sweep_fails():
+    table = measure.read_table(case("noise.dat"))
+    with pytest.raises(measure.MeasureError):
+        measure.noise_rms(table["frequency"], table["inoise"], 50, 1400)
+
+
+def test_phase_margin_of_two_pole_loop():
+    table = measure.read_table(case("loop.dat"))
+    gain = table["re_main"] + 1j * table["im_main"]
+    margin, crossover = measure.phase_margin(table["frequency"], gain)
+    low, high = 1e3, 1e6
+    for _ in range(100):
+        middle = math.sqrt(low * high)
+        value = abs(1000 / ((1 + 1j * middle / 10) * (1 + 1j * middle / 1e5)))
+        low, high = (middle, high) if value > 1 else (low, middle)
+    expected = 180 - math.degrees(math.atan(low / 10) + math.atan(low / 1e5))
+    assert crossover == pytest.approx(low, rel=1e-2)
+    assert margin == pytest.approx(expected, abs=0.5)
+
+
+def test_phase_margin_of_inverted_loop_differs():
+    table = measure.read_table(case("loop.dat"))
+    gain = table["re_main"] + 1j * table["im_main"]
+    margin, _ = measure.phase_margin(table["frequency"], gain)
+    flipped, _ = measure.phase_margin(table["frequency"], -gain)
+    assert abs(abs(flipped - margin) - 180) < 1.0
+
+
+def test_phase_margin_without_crossing_fails():
+    table = measure.read_table(case("loop.dat"))
+    gain = (table["re_main"] + 1j * table["im_main"]) * 1e-4
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(table["frequency"], gain)
+
+
+# worst pick, start-up, selectivity
+
+@pytest.mark.parametrize("order", [("a", "b"), ("b", "a")])
+def test_worst_holds_in_either_order(order):
+    values = {"a": 1.5, "b": 4.25}
+    values = {name: values[name] for name in order}
+    assert measure.worst(values, "max") == ("b", 4.25)
+    assert measure.worst(values, "min") == ("a", 1.5)
+
+
+def test_worst_of_nothing_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.worst({}, "max")
+
+
+def test_t_valid_takes_last_entry():
+    table = measure.read_table(case("startup_a.dat"))
+    assert measure.t_valid(table["time"], table["ok"] > 0.5) == pytest.approx(3.2e-3, abs=2e-5)
+
+
+def test_t_valid_never_valid_gives_run_length():
+    table = measure.read_table(case("startup_b.dat"))
+    assert measure.t_valid(table["time"], table["ok"] > 0.5) == pytest.approx(10e-3)
+
+
+def test_selectivity_of_known_envelopes():
+    value = measure.selectivity_db(2.3e-9, 0.5e-9, 0.8e-9, 2.5e-3, 10e-3)
+    expected = 20 * math.log10(2.3e-9 / 2.5e-3) - 20 * math.log10(0.8e-9 / 10e-3)
+    assert value == pytest.approx(expected, rel=1e-9)
+    swapped = measure.selectivity_db(2.3e-9, 0.8e-9, 0.5e-9, 2.5e-3, 10e-3)
+    assert swapped == pytest.approx(expected, rel=1e-9)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-12])
+def test_selectivity_voids_non_positive_envelope(bad):
+    with pytest.raises(measure.MeasureError):
+        measure.selectivity_db(2.3e-9, bad, 0.8e-9, 2.5e-3, 10e-3)
+
+
+# missing or garbled output
+
+@pytest.mark.parametrize("name", ["missing.dat", "garbled.dat", "ragged.dat", "headless.dat", "nan.dat"])
+def test_bad_output_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(case(name))
+
+
+@pytest.mark.parametrize("name", ["missing.dat", "garbled.dat"])
+def test_command_exits_non_zero_on_bad_output(name, capsys):
+    status = measure.main(["thd", case(name), "--vector", "i(vout)", "--f0", "1000", "--start", "0"])
+    assert status == 1
+    assert "measure:" in capsys.readouterr().err
+
+
+def test_command_prints_figure(capsys):
+    status = measure.main(["thd", case("tone.dat"), "--vector", "i(vout)", "--f0", "1000",
+                           "--start", "10e-3"])
+    assert status == 0
+    name, value = capsys.readouterr().out.strip().split(" = ")
+    assert name == "thd_pct"
+    assert float(value) == pytest.approx(100 * math.hypot(0.01, 0.005), rel=1e-2)
+
+
+def test_unknown_vector_fails(capsys):
+    status = measure.main(["ac", case("bandpass.dat"), "--vector", "nothing"])
+    assert status == 1

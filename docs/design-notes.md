@@ -1,0 +1,138 @@
+# Design notes
+
+Design failures met while building the first cut, each with its cause and the fix
+taken, block by block. Figures are from the block benches named, at tt unless a
+corner is given. Where no fix is in yet, the item stands in signoff/pending.
+
+## Channel
+
+**The channel's operating point did not converge.** Every gmin and source step failed,
+and the fallback transient operating point came back with the bias lines near 0 V.
+The gate-line filters of bias_mirror used off transistors of about 0.2 teraohm, so
+the filtered lines were nearly floating nodes. Connecting the mirror's IIN output to
+the core's input, and the core's output to the rectifier's servo, each broke
+convergence. The filters were removed (see bias_mirror below), and the lines are now
+the diode nodes themselves with 4 pF of decoupling each. The operating point then
+converges by true gmin stepping at tt, ss_cold and ff_hot without nodesets.
+
+**ngspice's default gmin inflated every picoampere figure.** The rectifier's idle
+output read 10 to 20 pA with gmin at 1e-12 S, because each node leaks about 1.6 pA
+through gmin at 1.6 V. The configuration sets gmin=1e-15 for every bench, and real
+leakage comes from the junction areas of the devices.
+
+**Start-up reference taken from a transient read a false state.** The start-up bench's
+first transient started from its own `.ic` values (all zero), not from the operating
+point, and settled at 285 nA of core output. The valid state is now taken from the
+operating point, which `.ic` does not touch.
+
+**compose read negative codes as subtraction.** `compose v values 0 -1 -1` gave a
+shorter vector, so the start-up states went out of step. The state codes are now 0,
+1 and 2.
+
+## bias_mirror
+
+**Narrow current copies gave 2 to 3.5 times their share** (a pfet of W = 1.25 at VCP),
+through the kit's narrow-width effect. Every copy is now W = 5 (or 3.55) with L = 20
+segments in series.
+
+**Segmented copies conducted 10 to 20% more than their summed length implies**,
+through the short-channel terms of each segment. The VCP diode was trimmed to W = 4.6,
+the IIN diode to W = 3.55, and the VCNC and VCPC sources use five segments.
+
+**The operating point failed at ss_cold with diodes of W = 0.42 to 0.5 um** at
+nanoampere currents. Every device is now at least W = 1 um.
+
+**The gate-line filters held the lines for seconds.** Antiparallel off nfets with 4 pF
+gave corners of 0.06 Hz (ss_cold) to 2.3 Hz (ff_hot), so steps under about 0.4 V took
+seconds to settle, the start-up states with the lines at a rail could not recover, and
+the channel's operating point did not converge. The filters were removed. The price is
+noise: IIN's noise density at 1 kHz rose from 0.069 to 0.34 pA/rtHz (bias_mirror_dc),
+so design review R3 is open. A first-order filter below 100 Hz cannot slew a line from
+a rail and settle to the 0.7 mV that 2% of I0 needs within 5 ms (its slew is
+2 pi f n UT, about 25 V/s at 100 Hz), so the next filter must be fast for large errors
+and linear near the line.
+
+## ota_front
+
+**A W = 40, L = 4 pair gave gm 0.47 uA/V and VSG 0.92 V at 25 nA**, from the long pfet's
+slope factor of about 2.0 and its body effect. The pair is W = 100, L = 1 (n about 1.5)
+with its n-well on the tail. gm is 0.63 uA/V at a 50 nA tail, 12% under the plan's
+0.72 uA/V, which assumed n = 1.34.
+
+**The output offset is 0.41 nA** against the budget's 0.35 nA. It comes from the 0.26 V
+difference between the pair's drain voltages through drain-voltage sensitivity at
+L = 1. A W = 200, L = 0.5 pair gave 0.673 uA/V but 1.26 nA of offset, and was not kept.
+
+## bpf_core
+
+**The operating point found a false 34 uA state.** The well-junction diodes were given
+their area in um2, but the kit's diode subcircuit does not take the scale option. Area
+and perimeter are now in m2 and m.
+
+**Half-width pfet sources gave 7.4 nA instead of 5, and W = 17.5 gave 27 nA instead of
+35**, through the narrow-width effect. Repeated unit devices or series pairs are used.
+
+**The V1 copy follower mf1 fell into triode**, because its sink's gate sat too low. The
+sink ms1 was narrowed to W = 0.5.
+
+**ma2 and mc2 ran at 0.1 to 0.75 uA** because the diode chain on mc1's gate was
+mis-sized. It is now two W = 125 diodes.
+
+**HD2 was 2 to 3%.** The 0.8 pF loop capacitors cut the followers' gain at 1 kHz, and
+the output device's slope did not match the state devices'. The loop capacitors are
+8 fF, and the output device matches the state devices and is cascoded (0.69% THD on
+bpf_core_ac).
+
+**Q jumped to 3.3 with W = 80, L = 8 state devices**, from the large gate capacitance on
+the weakly driven gate of mc1. The state devices are back at W = 40, L = 4.
+
+**A pull-up on V2 did nothing.** In this nfet core the false state has V2 high and V1
+low (0.76 V), the opposite of the pfet reference design. The elimination drives V2
+down.
+
+**A pfet pull-down stalled at V2 = 1.05 V** when its gate drive ran out. The pull-down
+is an nfet (W = 0.42, L = 10) driven by a rail-to-rail current comparator.
+
+**The gain moves with the corner** (open). The pfet follower that lifts the input does
+not track the nfets, so the input branch runs at 14 nA at ss_cold and 66 nA at ff_hot
+instead of 35 nA. That sets the gain spread, the THD at the corners, the extra current
+and the f0 failures at ff_hot.
+
+## fwr
+
+**The 1 kHz tone lost 20 to 60% in the rectifier.** The zero servo was too fast: a
+full-current trim device into 20 pF put its corner near 2 kHz. A fixed pfet now carries
+about 82% of I0, and the servo trims the rest through 1/16 copies.
+
+**Idle output at ff_hot was 1.7 nA**, because the fixed pfet gave more than I0 there and
+the trim cannot go negative. The fixed part was cut from 4.8 to 4 units.
+
+**Small signals leaked into the supply** through the uncascoded fixed pfet's output
+conductance. It is cascoded at VCPC.
+
+**The mirror diodes were too slow at 100 pA** (time constants of 0.2 to 28 ms with
+W*L = 100 um2). The rectifier's mirrors are 2 um x 2 um, so they break the W*L rule, as
+the comments beside them say.
+
+**The replica bias went to the rail**, since an L = 0.25 nfet's threshold lies far above
+the L = 20 devices'. The replica is at L = 1 with its ratios set by measurement.
+
+**The zero servo took 9 to 38 ms from a rail.** Its capacitor was charged only by the
+1/16 copies. The capacitor is now 7.5 pF, and a clamp (an inverter on a replica of the
+trim, driving three series nfets) pulls the servo node into its window at about 20 nA.
+IENV returns within its band in 3.9 ms at tt and 4.6 ms at ss_cold (fwr_tran).
+
+**A super-diode input (amplifier-held IN) settled with its amplifier unbiased.** The
+sinking common-gate pfet needs IN at least 0.75 V, while the source side's diode sits
+at VDD - 1.0 V, 0.62 V at ss_cold, so no IN fits both. Not fixed: 140 pA tones still
+rectify at 0.44 to 0.72 of the ideal mean.
+
+## lpf_smooth
+
+**Recovery from VC = VDD took 6.4 to 8.4 ms**, since only the 1 nA tail discharged the
+capacitor node. Two stacked nfet diodes now clamp VC (off at the working VC).
+
+**A translinear version with a tail loop oscillated and then burst at idle** (390 to
+420 pA at tt), because at picoampere inputs the tail node would have to go below VSS.
+It was reverted. The kept low-pass divides its tail as Iin/(Iin + Iout), so IENV is
+0.85 of the rectifier's mean at 4.8 and 19 nA and about 1.0 at 0.14 nA (open).

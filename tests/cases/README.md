@@ -1,0 +1,1 @@
+Measurement test cases, written by make_cases.py in this folder (generated; rerun it to remake them).
