@@ -6,7 +6,7 @@ ii_ls1 0 ls1a dc 0 ac 0
 ii_ls2 0 ls2a dc 0 ac 0
 ii_zero 0 zeroa dc 0 ac 0
 ii_ope 0 opea dc 0 ac 0
-* holds the elimination loop at its trip point for its own run: pushes v2 up until the pull-down takes it
+* holds the elimination loop at its trip point for its own run: 30 nA into v2 is past the 19 nA at which the pull-down takes over (tt)
 .param ope_push = 0
 ipush 0 opeb dc {ope_push}
 
@@ -59,7 +59,7 @@ let im_t = imag(t)
 wrdata stab_zero.dat re_t im_t
 
 * loop ope: voltage then current injection, T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))
-alterparam ope_push = 2n
+alterparam ope_push = 30n
 reset
 op
 let trip_v1 = v(xch.v1)

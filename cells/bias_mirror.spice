@@ -10,6 +10,8 @@ xp2c VCP VCPC p2 VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 p
 xp2a p2m VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=20 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ unit at half current in two segments, w trimmed: a stack conducts more than its length says
 xp2b p2 VCP p2m VDD sky130_fd_pr__pfet_01v8 w=4.6 l=20 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ second segment
 * vcnc: 2.5 na into a 13-segment nfet diode, l = 260 um
+* the vcnc source hangs on vcp, whose cascode hangs on vcnc: a zero-current state, left by this follower
+xsu VDD IREF VCNC VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ start-up: lifts vcnc while iref sits high; vgs about -0.15 v once the diode conducts
 xp31 p31 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit in five segments: 2.5 na
 xp32 p32 VCP p31 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xp33 p33 VCP p32 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58

@@ -116,6 +116,16 @@ def test_phase_margin_of_inverted_loop_differs():
     assert abs(abs(flipped - margin) - 180) < 1.0
 
 
+def test_phase_margin_past_minus_180_is_negative():
+    table = measure.read_table(case("loop3.dat"))
+    gain = table["re_main"] + 1j * table["im_main"]
+    margin, crossover = measure.phase_margin(table["frequency"], gain)
+    expected_crossover = 10 * math.sqrt(1000 ** (2 / 3) - 1)
+    assert crossover == pytest.approx(expected_crossover, rel=1e-2)
+    assert margin == pytest.approx(180 - 3 * math.degrees(math.atan(expected_crossover / 10)), abs=0.5)
+    assert margin < 0
+
+
 def test_phase_margin_without_crossing_fails():
     table = measure.read_table(case("loop.dat"))
     gain = (table["re_main"] + 1j * table["im_main"]) * 1e-4

@@ -171,10 +171,15 @@ def noise_rms(freq, density, low, high):
 
 
 def phase_margin(freq, gain):
-    """Phase margin in degrees at the first unity crossing of a complex loop gain."""
+    """Phase margin in degrees at the first unity crossing of a complex loop gain.
+
+    The phase is unwrapped from the start of the sweep and taken against the nearest
+    whole turn there, so a lag past -180 degrees gives a negative margin.
+    """
     gain = np.asarray(gain, dtype=complex)
     magnitude = np.abs(gain)
     phase = np.degrees(np.unwrap(np.angle(gain)))
+    phase -= 360.0 * round(phase[0] / 360.0)
     above = magnitude >= 1
     if not above[0]:
         raise MeasureError("loop gain is below unity at the start of the sweep")
@@ -182,8 +187,7 @@ def phase_margin(freq, gain):
         if above[i] and not above[i + 1]:
             fraction = math.log(magnitude[i]) / (math.log(magnitude[i]) - math.log(magnitude[i + 1]))
             at = phase[i] + fraction * (phase[i + 1] - phase[i])
-            return float(180.0 + ((at + 180.0) % 360.0 - 180.0)), float(
-                freq[i] * (freq[i + 1] / freq[i]) ** fraction)
+            return float(180.0 + at), float(freq[i] * (freq[i + 1] / freq[i]) ** fraction)
     raise MeasureError("loop gain never falls through unity in the sweep")
 
 

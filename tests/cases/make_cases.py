@@ -39,6 +39,10 @@ f = np.logspace(0, 8, 801)
 g = 1000 / ((1 + 1j * f / 10) * (1 + 1j * f / 1e5))
 write("loop.dat", ["frequency", "re_main", "im_main"], [f, g.real, g.imag])
 
+# three-pole loop gain 1000 / (1 + s/10)^3: crosses unity past -180 degrees
+g = 1000 / (1 + 1j * f / 10) ** 3
+write("loop3.dat", ["frequency", "re_main", "im_main"], [f, g.real, g.imag])
+
 # start-up: valid from 3.2 ms on, after a glitch at 2.9 ms
 t = np.linspace(0, 10e-3, 1001)
 ok = ((t >= 2.5e-3) & ~((t > 2.85e-3) & (t < 3.2e-3))).astype(float)

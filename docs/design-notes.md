@@ -25,6 +25,16 @@ first transient started from its own `.ic` values (all zero), not from the opera
 point, and settled at 285 nA of core output. The valid state is now taken from the
 operating point, which `.ic` does not touch.
 
+**The phase margin of a loop with lag past -180 degrees came out above 180.** The first
+measure wrapped the phase into one turn, so the zero servo read 335 deg and the
+elimination loop 221 deg where their lag at crossover is 205 and 319 deg. The phase is
+now unwrapped from the start of the sweep and taken against the nearest whole turn
+there, and a three-pole case in the tests checks a negative margin.
+
+**The elimination loop needs a push to reach its trip point.** With 2 nA into V2 the
+core absorbed it and V1 moved 2 mV; the pull-down takes over only above about 19 nA at
+tt (a DC sweep of the pushing current). The stability bench pushes 30 nA.
+
 **compose read negative codes as subtraction.** `compose v values 0 -1 -1` gave a
 shorter vector, so the start-up states went out of step. The state codes are now 0,
 1 and 2.
@@ -51,6 +61,14 @@ so design review R3 is open. A first-order filter below 100 Hz cannot slew a lin
 a rail and settle to the 0.7 mV that 2% of I0 needs within 5 ms (its slew is
 2 pi f n UT, about 25 V/s at 100 Hz), so the next filter must be fast for large errors
 and linear near the line.
+
+**The mirror had a zero-current state.** The VCNC source hangs on VCP, and VCP's
+cascode hangs on VCNC, so with both lines at a rail (start-up state 9 and the supply
+ramp) the reference diode's cascode stayed off, IREF rose to VDD and nothing came up in
+10 ms. An nfet follower from VDD, gate on IREF and source on VCNC, now lifts VCNC while
+IREF sits high and is off (VGS about -0.15 V) once the diode conducts. State 9 and the
+ramp then reach the valid band in 8.6 ms at tt (startup), later than the 5 ms row
+because of the core and the rectifier.
 
 ## ota_front
 
