@@ -21,5 +21,9 @@ wrdata noise.dat inoise_spectrum
 print onoise_spectrum[0]
 setplot noise2
 print inoise_total onoise_total
+* each device's output noise over the band itself, for the share of each block
+noise v(sense) vsrc dec 100 700 1400 1
+setplot noise4
+print all > noise_parts.txt
 .endc
 .end

@@ -88,6 +88,19 @@ def test_noise_integral_of_white_density():
     assert doubled == pytest.approx(2 * rms, rel=1e-9)
 
 
+def test_noise_shares_by_block():
+    shares = measure.block_shares(case("noise_parts.txt"))
+    assert set(shares) == {"xcore", "xbias", "bench"}
+    assert shares["xcore"] == pytest.approx((9 + 4) / 25)
+    assert shares["xbias"] == pytest.approx(9 / 25)
+    assert shares["bench"] == pytest.approx(1 / 25)
+
+
+def test_noise_shares_missing_file_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.block_shares(case("missing.txt"))
+
+
 def test_noise_outside_sweep_fails():
     table = measure.read_table(case("noise.dat"))
     with pytest.raises(measure.MeasureError):

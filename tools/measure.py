@@ -10,6 +10,7 @@ raises MeasureError and exits non-zero, so the run fails instead of passing.
 import argparse
 import math
 import os
+import re
 import sys
 
 import numpy as np
@@ -241,10 +242,40 @@ def command_ac(args):
     _say("peak_gain", top)
 
 
+def block_shares(path):
+    """Each block's share of the output noise power, from ngspice's per-device totals."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"no noise contributions: {path}")
+    power = {}
+    total = None
+    device = re.compile(r"^onoise_total\.(\w)\.([\w.#]+?) = (\S+)$")
+    with open(path) as handle:
+        for line in handle:
+            line = line.strip()
+            if line.startswith("onoise_total = "):
+                total = float(line.split(" = ")[1]) ** 2
+                continue
+            match = device.match(line)
+            if not match:
+                continue
+            kind, name, value = match.groups()
+            parts = name.split(".")
+            if kind == "m" and not parts[-1].startswith("msky130"):
+                continue
+            block = parts[1] if parts[0] == "xch" and len(parts) > 2 else "bench"
+            power[block] = power.get(block, 0.0) + float(value) ** 2
+    if not total or not power:
+        raise MeasureError(f"{path}: no total or no device contributions")
+    return {block: value / total for block, value in power.items()}
+
+
 def command_noise(args):
     table = read_table(_path(args.file))
     rms = noise_rms(column(table, "frequency"), column(table, args.vector), args.low, args.high)
     _say(args.name, rms * args.scale)
+    if args.parts:
+        for block, share in sorted(block_shares(_path(args.parts)).items()):
+            _say(f"{args.name}_{block.lstrip('x')}", rms * args.scale * math.sqrt(share))
 
 
 def command_stab(args):
@@ -319,6 +350,7 @@ def main(argv=None):
     noise.add_argument("--high", type=float, default=1400.0)
     noise.add_argument("--scale", type=float, default=1e6)
     noise.add_argument("--name", default="vn_uvrms")
+    noise.add_argument("--parts", help="print all of the band's noise totals, for each block's share")
     noise.set_defaults(run=command_noise)
 
     stab = commands.add_parser("stab")

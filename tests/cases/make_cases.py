@@ -51,6 +51,19 @@ write("startup_a.dat", ["time", "ok"], [t, ok])
 ok = ((t > 1e-3) & (t < 9e-3)).astype(float)
 write("startup_b.dat", ["time", "ok"], [t, ok])
 
+# per-device noise totals as ngspice prints them: three core devices, a bias device, a bench resistor
+parts = [
+    ("onoise_total", 5e-6),
+    ("onoise_total.m.xch.xcore.xm1.msky130_fd_pr__nfet_01v8", 3e-6),
+    ("onoise_total.m.xch.xcore.xm1.msky130_fd_pr__nfet_01v8.id", 2.9e-6),
+    ("onoise_total.m.xch.xcore.xm2.msky130_fd_pr__nfet_01v8", 2e-6),
+    ("onoise_total.m.xch.xbias.xo1.msky130_fd_pr__pfet_01v8", 3e-6),
+    ("onoise_total.r.xmic.rmic", 1e-6),
+]
+with open(os.path.join(here, "noise_parts.txt"), "w") as handle:
+    for name, value in parts:
+        handle.write(f"{name} = {value:.6e}\n")
+
 # garbled outputs
 with open(os.path.join(here, "garbled.dat"), "w") as handle:
     handle.write("time i(vout)\n0.0 1.0\n1e-6 2.0\n2e-6 x.5\n3e-6 4.0\n")
