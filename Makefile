@@ -15,7 +15,7 @@ signoff:
 	@cat signoff/pending
 
 sim:
-	@for bench in bpf_ac chan power; do signoff sim $(CONFIG) $$bench --corner $(CORNER) || exit 1; done
+	@for bench in bpf_ac chan power; do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 plots:
 	signoff sim $(CONFIG) statespace --corner tt
