@@ -33,6 +33,8 @@ echo "vcn = $&v(VCN)"
 echo "vcp = $&v(VCP)"
 echo "in = $&v(IN)"
 echo "ga1 = $&v(xdut.ga1)"
+echo "nsa = $&v(xdut.nsa)"
+echo "vcpl = $&v(xdut.vcpl)"
 echo "v1 = $&v(V1)"
 echo "v1c = $&v(xdut.v1c)"
 echo "v2 = $&v(V2)"
@@ -54,16 +56,40 @@ echo "core_own_na = $&icore"
 * drain-source voltages; a weak-inversion device is saturated above about 4 ut = 0.1 V
 * (the lower device of each series pair runs at 20 mV by design: it is the far end of one long channel)
 let nsat = 0
-let vds_mlsb = v(VDD)-v(xdut.ga1)
-echo "vds_mlsb = $&vds_mlsb"
-if vds_mlsb lt 0.1
-  echo "not saturated: mlsb"
+let vds_msp = v(VDD)-v(xdut.ga1)
+echo "vds_msp = $&vds_msp"
+if vds_msp lt 0.1
+  echo "not saturated: msp"
   let nsat = nsat + 1
 end
-let vds_mls = v(xdut.ga1)
-echo "vds_mls = $&vds_mls"
-if vds_mls lt 0.1
-  echo "not saturated: mls"
+let vds_msn = v(IN)-v(xdut.nsn)
+echo "vds_msn = $&vds_msn"
+if vds_msn lt 0.1
+  echo "not saturated: msn"
+  let nsat = nsat + 1
+end
+let vds_msns = v(xdut.nsn)
+echo "vds_msns = $&vds_msns"
+if vds_msns lt 0.1
+  echo "not saturated: msns"
+  let nsat = nsat + 1
+end
+let vds_mnl = v(xdut.npl)
+echo "vds_mnl = $&vds_mnl"
+if vds_mnl lt 0.1
+  echo "not saturated: mnl"
+  let nsat = nsat + 1
+end
+let vds_mp1 = v(VDD)-v(xdut.np1)
+echo "vds_mp1 = $&vds_mp1"
+if vds_mp1 lt 0.1
+  echo "not saturated: mp1"
+  let nsat = nsat + 1
+end
+let vds_mp4 = v(VDD)-v(xdut.np4)
+echo "vds_mp4 = $&vds_mp4"
+if vds_mp4 lt 0.1
+  echo "not saturated: mp4"
   let nsat = nsat + 1
 end
 let vds_ma1 = v(VDD)-v(V1)

@@ -4,11 +4,15 @@ bpf_core start-up from the rails, with and without ope
 .include cells/ope.spice
 
 vdd VDD 0 {vdd}
-* ideal bias lines at their typical values (stand-in for the bias mirror)
-vcn VCN 0 0.4562
-vcnc VCNC 0 0.6562
-vcp VCP 0 {vdd-0.975}
-vcpc VCPC 0 {vdd-1.225}
+* stand-in bias lines, held from the start: 10 nA into unit diodes, cascode gates offset by ideal sources
+iref_n VDD VCN 10n
+xbn VCN VCN 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ecnc VCNC ncx VCN 0 1
+vcnc ncx 0 0.2
+iref_p VCP 0 10n
+xbp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+ecpc VCPC pcx VCP 0 1
+vcpc pcx 0 -0.25
 
 iin_00n VDD IN_00n 35n
 xop_00n OH_00n OH_00n VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -60,14 +64,18 @@ xop_r OH_r OH_r VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 
 vam_r OH_r OUT_r 0
 x_r VDD 0 VCN VCNC VCP VCPC IN_r OUT_r V1_r V2_r VTH_r LA_r LA_r LB_r LB_r bpf_core
 xope_r VDD 0 VCN VCP V1_r V2_r VTH_r ope
-.nodeset v(V1_r)=0.91 v(V2_r)=0.545
+.ic v(V1_r)=0.91 v(V2_r)=0.545
+* vcn starts near its operating point, vcp at vss (its diode pulls it up at once)
+.ic v(VCN)=0.45
 
 .control
 set num_threads=1
-op
-let v1v = v(V1_r)
-let v2v = v(V2_r)
-let iov = i(vam_r)
+tran 2u 10m 0 10u uic
+* the valid state: the end of the reference copy, which starts there
+let nr = length(time)-1
+let v1v = v(V1_r)[$&nr]
+let v2v = v(V2_r)[$&nr]
+let iov = i(vam_r)[$&nr]
 let iov_na = iov*1e9
 echo "valid_v1 = $&v1v"
 echo "valid_v2 = $&v2v"
@@ -75,7 +83,6 @@ echo "valid_iout_na = $&iov_na"
 set v1s = $&v1v
 set v2s = $&v2v
 set ios = $&iov
-tran 2u 10m 0 10u uic
 let ok = (abs(i(vam_00n)-$ios) lt 0.02*$ios) and (abs(v(V1_00n)-$v1s) lt 0.005) and (abs(v(V2_00n)-$v2s) lt 0.005)
 let nl = length(ok)-1
 let okend = ok[$&nl]

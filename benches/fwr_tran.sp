@@ -1,6 +1,6 @@
 fwr into lpf_smooth into env_load: rectified mean and envelope at four tone levels
 .option abstol=1e-15 reltol=1e-4 gmin=1e-15
-.param pk=0 fr=1k hold=0 zic=0
+.param pk=0 fr=1k st=0 zic=0 vcic=0 inic=0
 vdd VDD 0 {vdd}
 * bias lines: ptat 10 na into unit diodes
 biref_n VDD VCN i=10n*(temper+273.15)/300.15
@@ -11,14 +11,14 @@ biref_nc VDD VCNC i=10n*(temper+273.15)/300.15
 xbnc VCNC VCNC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
 biref_pc VCPC 0 i=10n*(temper+273.15)/300.15
 xbpc VCPC VCPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* core output: sinks i0 (3.5 iref) plus the tone
-bsig IN 0 i=35n*(temper+273.15)/300.15+pk*sin(2*pi*fr*time)
+* core output: cascoded sink of 3.5 units plus the tone; at start-up i0 arrives, within 2% by 3.5 ms
+xcorec IN VCNC NCO 0 sky130_fd_pr__nfet_01v8 w=17.5 l=5 ad=5.075 as=5.075 pd=35.58 ps=35.58
+xcore NCO VCN 0 0 sky130_fd_pr__nfet_01v8 w=17.5 l=20 ad=5.075 as=5.075 pd=35.58 ps=35.58
+cw_core IN 0 20f
+bsig IN 0 i=pk*sin(2*pi*fr*time)-st*35n*(temper+273.15)/300.15*exp(-time/0.9m)
 xfwr VDD 0 VCN VCNC VCP VCPC IN FOUT ZL ZL fwr
-* start-up: the servo node held at a rail for the operating point, released at 1 us
-vzr ZR 0 {zic*vdd}
-vhold HLD 0 pwl(0 {hold} 1u {hold} 2u 0)
-shold ZL ZR HLD 0 swhold
-.model swhold sw vt=0.5 vh=0.1 ron=1 roff=1e21
+* state nodes: operating point for the tones, a rail for the start-up runs (uic)
+.ic v(ZL)={zic} v(xlpf.VC)={vcic} v(IN)={inic}
 vfam FOUT LIN 0
 xlpf VDD 0 VCN VCNC VCP VCPC LIN LOUT lpf_smooth
 vlam LOUT ENV 0
@@ -26,6 +26,18 @@ xload ENV env_load
 .include lib/env_load.spice
 .control
 set num_threads=1
+op
+let z0 = v(ZL)
+let c0 = v(xlpf.VC)
+let i0 = v(IN)
+let rl = v(VDD)
+setplot const
+let rail = op1.rl
+setplot op1
+alterparam zic = $&z0
+alterparam vcic = $&c0
+alterparam inic = $&i0
+destroy all
 let pk = vector(6)
 let fr = vector(6)
 compose pk values 0 0.14n 4.8n 19n 0.45n 0.45n
@@ -80,13 +92,16 @@ while k < 6
   destroy all
   let k = k + 1
 end
-* servo start-up from each rail: time until ienv stays within 90 pa of idle
+* start-up: servo, state and input nodes from each rail, the core sink arriving
 alterparam pk = 0
-alterparam hold = 1
+alterparam st = 1
 foreach z 0 1
-  alterparam zic = $z
+  let vr = $z*const.rail
+  alterparam zic = $&vr
+  alterparam vcic = $&vr
+  alterparam inic = $&vr
   reset
-  tran 10u 10m 0 20u
+  tran 10u 10m 0 10u uic
   let ie = i(vlam)
   let er = abs(ie - $ipa*1e-12)
   let n = length(er)

@@ -7,6 +7,8 @@ vsrc src 0 dc 0.5
 .param ic_ota = 0 ic_zero = 0 ic_lpf = 0
 .param ic_vcn = 0 ic_vcnc = 0 ic_vcp = 0 ic_vcpc = 0 ic_vb = 0
 .ic v(xch.v1) = {ic_v1} v(opeb) = {ic_v2}
+* the supplies start at their own value, so uic does not kick the nodes decoupled to them
+.ic v(vdd) = {vdd0} v(vddr) = {vdd}
 .ic v(xch.bpf_in) = {ic_ota} v(zeroa) = {ic_zero} v(xch.xlpf.vc) = {ic_lpf}
 .ic v(iref) = {ic_vcn} v(xch.vcnc) = {ic_vcnc} v(xch.vcp) = {ic_vcp} v(xch.vcpc) = {ic_vcpc} v(xch.xbias.vb) = {ic_vb}
 

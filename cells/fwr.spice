@@ -24,17 +24,18 @@ xrsnk VBP VCN RK VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps
 xrsnk2 RK VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xrsnkd R VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1.5 l=20 ad=0.435 as=0.435 pd=3.58 ps=3.58 $ about 2.5 na more through the stacked diode
 * negative half: xna current; small mirrors so the diodes follow pa
-xpda DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ small gate: the diode follows 100 pa at 4 khz
-xpdao OUT DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy to out
-xpdas DN DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 copy to the servo: slow zero
+xpda DA DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l 4 against the copy's dibl floor at idle; gate still small
+xpdao OUT DA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy to out
+xpdas DN DA VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1/4 copy to the servo (narrow runs strong): sets the zero
 xndn DN DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ servo sink diode, long against dibl
 xndns ZERO_A DN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ pulls the trim gate down
 * positive half: xpa current
-xndb DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l 6 against dibl of the copy, small gate for pa
-xndbo DC DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=6 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy for the flip
-xpdc DC DC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flip diode, small gate
-xpdco OUT DC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy to out
-xpdcs ZERO_A DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1/16 copy to the servo: slow zero
+xndb DB DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ l 16 against dibl of the copy: its idle floor at 70 c
+xndbo DC DB VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy for the flip
+xpdc DC DC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ flip diode, l 4 as xpda
+xpdco OUT DC VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ copy to out
+xpdcs ZERO_A DC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ about 1/4 copy to the servo, as xpdas
+xlkp ZERO_A VDD VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ leakage balance: off, its junction offsets the servo sinks' leakage at 70 c
 * start-up clamp: while the trim replica is under the threshold sink, pull the servo node down
 xprep KC ZERO_B VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ trim replica
 xnrp1 KC VCN KR1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ threshold sink, eight units in series: about 1.3 na
@@ -51,7 +52,7 @@ xncs1 ZERO_A KH CS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 
 xncs2 CS KH CS2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xncs3 CS2 KH CL VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ series
 xncl CL VCN VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=20 ad=2.9 as=2.9 pd=20.58 ps=20.58 $ clamp current, two units: the node leaves vdd in about 0.4 ms
-* servo capacitor, 6 units 25x25 um (7.5 pF): servo settles from a rail in about 4 ms
+* servo capacitor, 6 units 25x25 um (7.5 pF): zero well below the band
 xcs0 ZERO_A VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcs1 ZERO_A VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 xcs2 ZERO_A VDD sky130_fd_pr__cap_mim_m3_1 w=25 l=25
@@ -79,7 +80,7 @@ cw_DA DA VSS 7f
 cw_DB DB VSS 5f
 cw_DC DC VSS 6f
 cw_DN DN VSS 5f
-cw_ZERO_A ZERO_A VSS 12f
+cw_ZERO_A ZERO_A VSS 13f
 cw_ZERO_B ZERO_B VSS 4f
 cw_KC KC VSS 5f
 cw_CL CL VSS 4f

@@ -29,7 +29,7 @@ the datasheet.
 |---|---|---|
 | bias_mirror | cells/bias_mirror.spice | cascoded nfet diode for IREF; gate lines VCNC, VCP, VCPC (the IREF node is the VCN line); IIN, 35 nA from a strong-inversion cascoded pfet |
 | ota_front | cells/ota_front.spice | five-transistor weak-inversion OTA, pfet pair, strong-inversion nfet mirror, tail of GAIN+1 switched unit legs; output straight into the core's input diode |
-| bpf_core | cells/bpf_core.spice | log-domain band-pass (Frey's state space) on nfet_01v8 in isolated p-wells, C1 = C2 = 75 units of 30 um x 30 um MIM |
+| bpf_core | cells/bpf_core.spice | log-domain band-pass (Frey's state space) on nfet_01v8 in isolated p-wells, C1 = C2 = 75 units of 30 um x 30 um MIM; its pfet sources hang on a local line, so VCP and VCPC are unused in it |
 | ope | cells/ope.spice | operating-point elimination: comparator on V1 against VTH, pull-down on V2 |
 | fwr | cells/fwr.spice | current-mode full-wave rectifier of the core's output current, zero set by a servo on that current |
 | lpf_smooth | cells/lpf_smooth.spice | first-order log-domain low-pass at about 400 Hz, output IENV |
@@ -59,38 +59,49 @@ Every figure below comes from the schematic (estimated wire loads, no layout) in
 run `signoff run signoff/incus.toml` of 2026-12-21 on this repository, whose tables
 are build/signoff/incus/spec/table.md and values.csv. f0 and q take 30 fixed-seed
 mismatch samples at each corner, so their columns give the range over the samples.
-The model and logic rows have no bench yet. Only function_tt (and power and function)
-are met; every other row is open in signoff/pending.
+The model and logic rows have no bench yet. function_tt, function and power are met;
+every other row is open in signoff/pending.
 
 | row | limit | tt (1.8 V, 27 C) | ss_cold (1.62 V, 0 C) | ff_hot (1.98 V, 70 C) | status |
 |---|---|---|---|---|---|
-| f0 (bpf_ac.f0_hz) | 750 to 1250 Hz | 874 to 1124 | 836 to 1053 | 151 to 1196 | missed at ff_hot |
-| q (bpf_ac.q) | 1.12 to 1.68 | 1.34 to 4.97 | 1.38 to 2.43 | 1.33 to 80.5 | missed |
-| noise (noise.vn_uvrms) | at most 12 uV | 71.8 | 124.4 | 53.2 | missed |
-| thd (thd.thd_pct) | at most 1% | 1.31 | 2.61 | 2.24 | missed |
-| startup (startup.t_valid_ms) | at most 5 ms | 6.4 to 10 | 8.9 to 10 | 6.9 to 10 | missed |
+| f0 (bpf_ac.f0_hz) | 750 to 1250 Hz | 884 to 1392 | 852 to 1131 | 977 to 1544 | missed by 2 and 3 samples |
+| q (bpf_ac.q) | 1.12 to 1.68 | 1.25 to 8.4 | 1.24 to 1.53 | 1.20 to 25.2 | missed by 3 and 2 samples |
+| noise (noise.vn_uvrms) | at most 12 uV | 103.8 | 113.9 | 100.0 | missed |
+| thd (thd.thd_pct) | at most 1% | 1.51 | 1.81 | 2.26 | missed |
+| startup (startup.t_valid_ms) | at most 5 ms | 6.8 to 10 | 7.0 to 10 | 6.8 to 10 | missed |
 | startup_states (startup.n_valid) | at least 10 | 0 | 0 | 0 | missed |
-| power (power.p_uw, every process at 1.8 V and 27 C) | at most 1 uW | 0.586 | 0.623 (ss) | 0.620 (ff) | met |
+| power (power.p_uw, every process at 1.8 V and 27 C) | at most 1 uW | 0.592 | 0.605 (ss) | 0.583 (ff) | met |
 | envelope (model.env_dev_db) | at most 1 dB | no bench yet | | | open |
 | model_f0 (model.f0_err_pct) | at most 5% | no bench yet | | | open |
-| function_tt (chan.sel_db) | at least 10 dB | 15.5 | | | met |
-| function (chan.sel_db) | at least 10 dB | 15.5 | 14.0 | 15.8 | met |
-| stability (stab.pm_deg) | at least 45 deg | no value (see below) | | | open |
+| function_tt (chan.sel_db) | at least 10 dB | 16.2 | | | met |
+| function (chan.sel_db) | at least 10 dB | 16.2 | 15.5 | 16.0 | met |
+| stability (stab.pm_deg, four loops) | at least 45 deg | -140 to 64 | -141 to 73 | -133 to 57 | missed by two loops |
 | logic rows (cfg_tb, cfg_flow) | | no bench yet | | | open |
-| stretch: noise 8 uV, power 0.5 uW | | 71.8 uV, 0.586 uW | | | missed |
+| stretch: noise 8 uV, power 0.5 uW | | 103.8 uV, 0.592 uW | | | missed |
 
-The nominal f0 and Q at tt without mismatch are 950 Hz and 1.41 (`signoff sim
-signoff/incus.toml bpf_ac --corner tt --samples 0`). The same tt run of `chan` gives
-E(1k) = 1.57 nA at 2.5 mV rms (the plan expects 2.3 nA within 3 dB, so it is 3.3 dB
-low), E(250) = 1.06 nA and E(4k) = 0.83 nA at 10 mV rms, and an idle IENV of 1.44 pA.
-The operating point at tt is V1 = 0.910 V, V2 = 0.546 V and a core output current of
-33.6 nA; the supply current at tt is 326 nA.
+Without mismatch the channel's f0 and Q at tt are 967 Hz and 1.37 (`signoff sim
+signoff/incus.toml bpf_ac --corner tt --samples 0`). The chan runs give E(1k) =
+1.26 nA at 2.5 mV rms at tt (0.98 at ss_cold, 1.49 at ff_hot), 5.2 dB under the 2.3 nA
+the plan expects, and an idle IENV of 1.41 pA at tt, 0.54 pA at ss_cold and 4.23 pA at
+ff_hot. The operating point at tt is V1 = 0.910 V, V2 = 0.538 V and a core output
+current of 33.4 nA; the supply current at tt is 329 nA.
 
-The stability bench at tt gives phase margins of 22.9 deg for the V1 follower loop
-(LS1, crossover 208 kHz) and 45.0 deg for the V2 follower loop (LS2, 128 kHz). The
-zero servo's loop gain rises in phase through its 41 Hz crossover, so the margin that
-the formula gives there (335 deg) is not yet read as a figure. The elimination loop
-is not yet held at its trip point by the bench, so the row has no value.
+The noise bench splits the input-referred noise by block. At tt the core gives
+90.3 uV, the bias mirror 41.5, the bench's reference and microphone 29.1, the OTA 6.3,
+the rectifier 4.4 and the low-pass 1.4.
+
+| loop (stab.pm_deg) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LS1, the V1 copy follower | 56.6 deg at 119 kHz | 55.3 at 104 kHz | 53.7 at 150 kHz |
+| LS2, the V2 copy follower | 63.9 at 99 kHz | 73.3 at 95 kHz | 56.6 at 100 kHz |
+| ZERO, the rectifier's zero servo | -55.2 at 35 Hz | -53.6 at 17 Hz | -30.2 at 60 Hz |
+| OPE, the elimination loop at its trip point | -140.3 at 4.5 kHz | -141.2 at 3.9 kHz | -133.3 at 4.8 kHz |
+
+The elimination loop is held at its trip point by 30 nA pushed into V2, past the
+19 nA at which the pull-down takes over at tt. Its crossover lies above the core's own
+poles near 1 kHz, so as a linear loop it has no margin; in the start-up runs it acts
+as a one-sided corrector and is off at the valid state. Both negative margins are
+open.
 
 ## Use
 

@@ -35,6 +35,16 @@ there, and a three-pole case in the tests checks a negative margin.
 core absorbed it and V1 moved 2 mV; the pull-down takes over only above about 19 nA at
 tt (a DC sweep of the pushing current). The stability bench pushes 30 nA.
 
+**Two loops have no phase margin** (open). At its trip point the elimination loop
+crosses over near 4.5 kHz, above the core's own poles near 1 kHz, and has -133 to
+-141 deg. The rectifier's zero servo crosses over at 17 to 60 Hz with -30 to -55 deg.
+Both were found once the phase was unwrapped (stab).
+
+**uic kicked every node decoupled to the supply.** With uic the supply node started at
+0 V and stepped to VDD at the first time point, so VCP and VCPC, decoupled to VDD,
+jumped to about 2.5 V and took 4 ms to return. The start-up bench now starts the
+supplies at their own value (0 V only for the supply ramp).
+
 **compose read negative codes as subtraction.** `compose v values 0 -1 -1` gave a
 shorter vector, so the start-up states went out of step. The state codes are now 0,
 1 and 2.
@@ -111,10 +121,48 @@ down.
 **A pfet pull-down stalled at V2 = 1.05 V** when its gate drive ran out. The pull-down
 is an nfet (W = 0.42, L = 10) driven by a rail-to-rail current comparator.
 
-**The gain moves with the corner** (open). The pfet follower that lifts the input does
-not track the nfets, so the input branch runs at 14 nA at ss_cold and 66 nA at ff_hot
-instead of 35 nA. That sets the gain spread, the THD at the corners, the extra current
-and the f0 failures at ff_hot.
+**The gain and THD moved with the corner.** The pfet follower that lifted IN did not
+track the nfets, so ma1 ran at 14 nA at ss_cold and 70 nA at ff_hot (block gain 2.85
+and THD 6.6% at ff_hot), and most mismatch samples at ff_hot lost the valid bias
+(f0 median 198 Hz). The lift is now two nfet diodes at a fixed 10 nA (a replica of
+mf1 and a scaled ma1, each in its own p-well), returned out of IN by a cascoded unit
+sink, over an L = 10 input diode. Block gain 1.07, 0.98 and 1.18 at tt, ss_cold and
+ff_hot (bpf_core_ac). The lower gain raises the input-referred noise (next item).
+
+**An L = 4 input diode gave 1.2% THD**, from drain-induced barrier lowering on a diode
+whose drain moves with the signal; L = 20 gave 0.92%. L = 10 is used.
+
+**THD at ff_hot stayed at 0.86 to 0.91%** with ma1 at the full input current. The
+lift's ma1 copy is 1.1 times wider, so ma1 takes 0.8 of the input: 0.79% at ff_hot.
+The core's input-referred noise rose from 71.8 to 103.8 uV at tt (noise) with that
+lower gain; noise stays open.
+
+**LS1 had 23 to 27 deg of phase margin**, as the 8 fF loop capacitor left the pole at
+LS1_A next to the V1C pole. 160 fF fixed the margin but cost 0.3% of THD at ff_hot.
+The V1 follower now runs at 30 nA (three copies of mf1), which lifts the V1C pole, with
+340 fF on LS1_A and 160 fF on LS2_A.
+
+**A W = 2 copy follower put the output at 40 nA instead of 35**, through the narrow-width
+effect against the W = 1 replica. Parallel W = 1 copies are used.
+
+**Two V2 followers at 10 nA made things worse** (a single pfet unit gives 1.7 times a
+series pair, not 2): output 30 nA, THD 1.5%, LS2 33 deg. Reverted.
+
+**The core sat dead for 4 ms after a start with valid lines.** VCP and VCPC jumped to
+about 2.5 V at the first time step of the channel start-up bench and fell back at the
+mirror's 5 nA. The core's pfet sources now hang on a local line (a unit pfet diode fed
+by a cascoded VCN unit) with self-cascodes, so V1 is valid 0.5 ms after the start. The
+jump itself was the bench's: with uic the supply node started at 0 V and stepped to
+VDD through the lines' decoupling capacitors. The start-up bench now starts the
+supplies at their own value.
+
+**A V1 clamp in ope cut the block start-up from 4.7 to 3.0 ms at tt**, but the channel
+start-up at ss_cold stopped with "timestep too small" in the V1 well diode in 7 of 11
+runs. Reverted; ope is unchanged.
+
+**A few mismatch samples show a narrow extra peak at 1.3 to 1.5 kHz** with 6 to 20
+times the core's gain and the same operating point as good samples (tt samples 26
+and 30, ff_hot 13 and 23 of the bpf_ac run). Its source is not found (open).
 
 ## fwr
 
@@ -138,7 +186,30 @@ the L = 20 devices'. The replica is at L = 1 with its ratios set by measurement.
 **The zero servo took 9 to 38 ms from a rail.** Its capacitor was charged only by the
 1/16 copies. The capacitor is now 7.5 pF, and a clamp (an inverter on a replica of the
 trim, driving three series nfets) pulls the servo node into its window at about 20 nA.
-IENV returns within its band in 3.9 ms at tt and 4.6 ms at ss_cold (fwr_tran).
+On the first version of fwr_tran, whose input was an ideal current present from t = 0,
+IENV returned within its band in 3.9 ms at tt and 4.6 ms at ss_cold. With the core's
+output modelled as a cascoded nfet sink whose current arrives over about 3.5 ms, it
+takes 5.2 to 5.9 ms (fwr_tran, all three corners).
+
+**A first-order servo lags a current that is still arriving.** Its error is about its
+time constant times dI0/dt (260 pA at 4 ms in a debug run), so IENV cannot reach its
+90 pA band within 3.5 ms while the core's output is still settling within its own 2%
+band (700 pA). A servo time constant near 0.1 ms would put its zero inside the band.
+Not fixed: it needs the core's output settled to about 0.25% by 3 ms, or a zero taken
+from a replica of the core's output bias.
+
+**Idle output at ff_hot was 7.6 pA**, from junction leakage on the servo node multiplied
+by the servo copies. An off pfet (W = 8, L = 16) at the servo node now balances the
+sinks' leakage, and the copy mirrors are longer (L = 16 and 4) to cut their floors.
+Idle IENV is 4.2 pA at ff_hot (fwr_tran), still over 3 pA; the low-pass multiplies the
+rectifier's 3.0 pA by 1.38.
+
+**Narrow common-gate devices fixed small tones but broke ss_cold.** One W = 0.42 device
+each side rectified 140 pA at 0.96 of the ideal mean at tt, but the operating point at
+ss_cold failed, since nodes that carry femtoamperes at 0 C are singular at gmin 1e-15.
+Not kept. The kept cell loses each half-cycle's charge on the input capacitance times
+the input swing (about 0.36 V), so 140 pA tones rectify at 0.20 to 0.53 of the ideal
+mean with the core's real output load (fwr_tran).
 
 **A super-diode input (amplifier-held IN) settled with its amplifier unbiased.** The
 sinking common-gate pfet needs IN at least 0.75 V, while the source side's diode sits
