@@ -35,7 +35,7 @@ op
 echo "valid_v1 = $&v(V1_c)"
 echo "valid_v2 = $&v(V2_c)"
 wrdata statespace_valid.txt v(V1_c) v(V2_c)
-dc vs1 0 1.8 0.075 vs2 0 1.8 0.075
+dc vs1 0 1.8 0.12 vs2 0 1.8 0.12
 * current into each state node from the circuit = the capacitor's current
 let i1_a = i(vs1)
 let i2_a = i(vs2)

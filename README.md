@@ -130,13 +130,13 @@ operating point (V1, V2 and the core output current) so that a false start shows
 | bench | figures | what it does |
 |---|---|---|
 | bpf_ac | f0_hz, q | AC from VINP to the core output current; f0 at the peak, Q from the -3 dB points |
-| noise | vn_uvrms | .noise from the microphone source to a CCVS that reads the core output ammeter, integrated from 700 to 1400 Hz |
+| noise | vn_uvrms | .noise from the microphone source to a CCVS that reads the core output ammeter, integrated from 700 to 1400 Hz; each block's share printed beside it |
 | thd | thd_pct | 10 mV rms at 1 kHz, core output current, harmonics 2 to 9 over 10 periods after 20 ms |
 | startup | t_valid_ms (eleven), n_valid | the ten initial states of the plan and the supply ramp, 10 ms each |
 | power | p_uw | 2.5 mV rms tone, mean supply current with the reference current over 20 to 30 ms |
 | chan | sel_db, e1k_na, idle_pa | idle, 1 kHz at 2.5 mV, 250 Hz and 4 kHz at 10 mV, 20 ms each |
-| stab | pm_deg | Tian's method at each loop pair |
-| statespace | (plot) | the core's capacitor currents over V1 and V2, with and without ope |
+| stab | pm_deg | Tian's method at each loop pair; the elimination loop is pushed to its trip point by 30 nA into V2 |
+| statespace | (plot) | the core's capacitor currents over V1 and V2 on a 0.12 V grid, with and without ope, on the real bias mirror |
 
 Block benches: bias_mirror_dc, ota_front_dc, bpf_core_dc, bpf_core_ac,
 bpf_core_startup, fwr_tran and lpf_ac. tools/measure.py reads the simulator output for
