@@ -15,9 +15,10 @@ echo "op_iout_na = $&op_iout_na"
 save i(vienv) i(vout)
 tran 5u 80m 0 5u
 let ienv = i(vienv)
+let iout = i(vout)
 set wr_singlescale
 set wr_vecnames
-linearize ienv
-wrdata chan.dat ienv
+linearize ienv iout
+wrdata chan.dat ienv iout
 .endc
 .end

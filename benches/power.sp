@@ -1,9 +1,12 @@
-power: supply power at a 2.5 mV rms tone, reference current included
+power: supply power at a 2.5 mV rms tone and the highest gain code, reference current included
 .include benches/lib/rig.spice
 vsrc src 0 dc 0.5 sin(0.5 3.5355m 1k 0 0 0)
 
 .control
 set num_threads=1
+* gain code 15: tail 160 nA, the channel's worst case
+alterparam gain = 15
+reset
 op
 let op_v1 = v(xch.v1)
 let op_v2 = v(opeb)

@@ -1,14 +1,10 @@
-stab: loop gain of every local loop by Tian's method at its port pair
+stab: loop gain of every linear local loop by Tian's method at its port pair
 .include benches/lib/rig.spice
 vsrc src 0 dc 0.5
 * current injection at each probe's driving side
 ii_ls1 0 ls1a dc 0 ac 0
 ii_ls2 0 ls2a dc 0 ac 0
 ii_zero 0 zeroa dc 0 ac 0
-ii_ope 0 opea dc 0 ac 0
-* holds the elimination loop at its trip point for its own run: 30 nA into v2 is past the 19 nA at which the pull-down takes over (tt)
-.param ope_push = 0
-ipush 0 opeb dc {ope_push}
 
 .control
 set num_threads=1
@@ -58,23 +54,5 @@ let re_t = real(t)
 let im_t = imag(t)
 wrdata stab_zero.dat re_t im_t
 
-* loop ope: voltage then current injection, T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))
-alterparam ope_push = 30n
-reset
-op
-let trip_v1 = v(xch.v1)
-let trip_vth = v(xch.vth)
-let trip_v2 = v(opeb)
-echo "ope trip: v1 $&trip_v1 vth $&trip_vth v2 $&trip_v2"
-alter vp_ope acmag = 1
-ac dec 20 0.01 100meg
-alter vp_ope acmag = 0
-alter ii_ope acmag = 1
-ac dec 20 0.01 100meg
-alter ii_ope acmag = 0
-let t = -1/(1 - 1/(2*(ac7.i(vp_ope)*v(opea) - ac7.v(opea)*i(vp_ope)) + ac7.v(opea) + i(vp_ope)))
-let re_t = real(t)
-let im_t = imag(t)
-wrdata stab_ope.dat re_t im_t
 .endc
 .end

@@ -32,27 +32,13 @@ xin3 gb3 G3 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2
 * input pair, weak inversion
 xp1 x VINP tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29.0 as=29.0 pd=200.58 ps=200.58  $ w/l = 100: weak inversion, n = 1.5, w*l = 100; well on the tail for headroom
 xp2 OUT VINN tail tail sky130_fd_pr__pfet_01v8 w=100 l=1 ad=29.0 as=29.0 pd=200.58 ps=200.58  $ matched to xp1, same well
-* nfet mirror, strong inversion: 10 segments of w=1 l=20 a side
-xma1 x x ma1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ s = 1/(20*10): strong inversion, low gm
-xma2 ma1 x ma2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma3 ma2 x ma3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma4 ma3 x ma4 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma5 ma4 x ma5 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma6 ma5 x ma6 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma7 ma6 x ma7 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma8 ma7 x ma8 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma9 ma8 x ma9 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xma10 ma9 x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb1 OUT x mb1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output side, same stack
-xmb2 mb1 x mb2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb3 mb2 x mb3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb4 mb3 x mb4 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb5 mb4 x mb5 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb6 mb5 x mb6 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb7 mb6 x mb7 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb8 mb7 x mb8 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb9 mb8 x mb9 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmb10 mb9 x VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* nfet mirror in moderate inversion: w/l 1/20 keeps vdsat near 0.16 V for the ff_hot trough
+xma1 x x ma1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ three in series a side, w*l 180
+xma2 ma1 x ma2 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xma3 ma2 x VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmb1 OUT x mb1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ output side, same stack
+xmb2 mb1 x mb2 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmb3 mb2 x VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 * wire load: 2 ff + 1 ff a pin, 20 ff on a bias line that leaves
 ccw_G0 G0 VSS 4f
 ccw_G1 G1 VSS 4f
@@ -66,28 +52,14 @@ ccw_gb0 gb0 VSS 5f
 ccw_gb1 gb1 VSS 5f
 ccw_gb2 gb2 VSS 5f
 ccw_gb3 gb3 VSS 5f
-ccw_ma1 ma1 VSS 4f
-ccw_ma2 ma2 VSS 4f
-ccw_ma3 ma3 VSS 4f
-ccw_ma4 ma4 VSS 4f
-ccw_ma5 ma5 VSS 4f
-ccw_ma6 ma6 VSS 4f
-ccw_ma7 ma7 VSS 4f
-ccw_ma8 ma8 VSS 4f
-ccw_ma9 ma9 VSS 4f
-ccw_mb1 mb1 VSS 4f
-ccw_mb2 mb2 VSS 4f
-ccw_mb3 mb3 VSS 4f
-ccw_mb4 mb4 VSS 4f
-ccw_mb5 mb5 VSS 4f
-ccw_mb6 mb6 VSS 4f
-ccw_mb7 mb7 VSS 4f
-ccw_mb8 mb8 VSS 4f
-ccw_mb9 mb9 VSS 4f
 ccw_tail tail VSS 11f
 ccw_tl0 tl0 VSS 4f
 ccw_tl1 tl1 VSS 5f
 ccw_tl2 tl2 VSS 7f
 ccw_tl3 tl3 VSS 11f
-ccw_x x VSS 24f
+ccw_x x VSS 10f
+ccw_ma1 ma1 VSS 4f
+ccw_ma2 ma2 VSS 4f
+ccw_mb1 mb1 VSS 4f
+ccw_mb2 mb2 VSS 4f
 .ends ota_front

@@ -205,6 +205,74 @@ def worst(values, sense):
     return key, values[key]
 
 
+def full_wave_db(envelope, t, current):
+    """Envelope against the mean of |i - mean(i)| of the current it was made from."""
+    if not envelope > 0:
+        raise MeasureError(f"non-positive envelope: {envelope}")
+    deviation = float(np.trapezoid(np.abs(current - np.trapezoid(current, t) / (t[-1] - t[0])), t) / (t[-1] - t[0]))
+    if not deviation > 0:
+        raise MeasureError("the current has no ac part")
+    return 20 * math.log10(envelope / deviation)
+
+
+def equilibria(v1, v2, i1, i2, slow=100e-12, merge=2):
+    """Points where both zero-current contours cross, on a grid (rows: v2 steps, columns: v1 steps).
+
+    A grid cell holds an equilibrium when i1 changes sign among its four corners and i2
+    either changes sign there too or stays below slow (a state held only by leakage, which
+    C2 leaves by less than a millivolt a millisecond). Cells within merge steps of each
+    other are one equilibrium, reported at their centre.
+    """
+    cells = []
+    rows, cols = i1.shape
+    for r in range(rows - 1):
+        for c in range(cols - 1):
+            a, b = i1[r:r + 2, c:c + 2], i2[r:r + 2, c:c + 2]
+            crosses = a.min() <= 0 <= a.max() and a.max() > a.min()
+            holds = (b.min() <= 0 <= b.max() and b.max() > b.min()) or np.abs(b).max() < slow
+            if crosses and holds:
+                cells.append((r, c))
+    groups = []
+    for cell in cells:
+        near = [g for g in groups if any(max(abs(cell[0] - r), abs(cell[1] - c)) <= merge for r, c in g)]
+        merged = [cell]
+        for g in near:
+            merged += g
+            groups.remove(g)
+        groups.append(merged)
+    points = []
+    for g in groups:
+        points.append((float(np.mean([v1[r, c:c + 2].mean() for r, c in g])),
+                       float(np.mean([v2[r:r + 2, c].mean() for r, c in g]))))
+    return sorted(points)
+
+
+def read_grid(path):
+    """A two-dimensional dc sweep written by wrdata: v1, v2, i1, i2 as square grids."""
+    table = read_table(path)
+    names = list(table)
+    if len(names) != 4:
+        raise MeasureError(f"{path}: expected four columns, found {len(names)}")
+    data = [table[name] for name in names]
+    count = len(data[0])
+    side = int(round(math.sqrt(count)))
+    if side * side != count or side < 3:
+        raise MeasureError(f"{path}: {count} points is not a square grid")
+    grids = [column.reshape(side, side) for column in data]
+    if not (np.all(np.diff(grids[0], axis=1) != 0) and np.all(np.diff(grids[1], axis=0) != 0)):
+        raise MeasureError(f"{path}: the sweep is not a grid")
+    return grids
+
+
+def union(point_lists, distance):
+    """Distinct points of several lists, those closer than distance taken as one."""
+    kept = []
+    for point in (p for points in point_lists for p in points):
+        if all(math.hypot(point[0] - k[0], point[1] - k[1]) > distance for k in kept):
+            kept.append(point)
+    return sorted(kept)
+
+
 def selectivity_db(e_pass, e_low, e_high, a_pass, a_stop):
     """Envelope selectivity per unit input; a non-positive envelope voids the figure."""
     for name, value in (("pass", e_pass), ("low", e_low), ("high", e_high)):
@@ -322,6 +390,29 @@ def command_chan(args):
     _say("e250_na", e250 * 1e9)
     _say("e4k_na", e4k * 1e9)
     _say("sel_db", selectivity_db(e1k, e250, e4k, args.pass_rms, args.stop_rms))
+    if args.current:
+        start, stop = (float(x) for x in args.windows[1].split(":"))
+        tc, ic = window(t, column(table, args.current), start, stop)
+        _say("fw_db", full_wave_db(e1k, tc, ic))
+
+
+def command_statespace(args):
+    found = []
+    for name in args.with_ope:
+        v1, v2, i1, i2 = read_grid(_path(name))
+        points = equilibria(v1, v2, i1, i2)
+        for x, y in points:
+            print(f"{name}: equilibrium at v1 {x:.3f} V, v2 {y:.3f} V")
+        found.append(points)
+        step = float(v1[0, 1] - v1[0, 0])
+    both = union(found, 3 * abs(step))
+    if args.without_ope:
+        v1, v2, i1, i2 = read_grid(_path(args.without_ope))
+        alone = equilibria(v1, v2, i1, i2)
+        for x, y in alone:
+            print(f"without ope: equilibrium at v1 {x:.3f} V, v2 {y:.3f} V")
+        _say("n_equilibria_without_ope", float(len(alone)))
+    _say("n_equilibria", float(len(both)))
 
 
 def main(argv=None):
@@ -372,7 +463,13 @@ def main(argv=None):
     chan.add_argument("--windows", nargs=4, required=True, help="start:stop for idle, 1k, 250, 4k")
     chan.add_argument("--pass-rms", type=float, default=2.5e-3)
     chan.add_argument("--stop-rms", type=float, default=10e-3)
+    chan.add_argument("--current", help="the core output current: fw_db against its mean |i - mean(i)| at 1 kHz")
     chan.set_defaults(run=command_chan)
+
+    space = commands.add_parser("statespace")
+    space.add_argument("--with-ope", nargs="+", required=True, help="grids with ope in, one a sweep direction")
+    space.add_argument("--without-ope", help="the grid without ope, printed for reference")
+    space.set_defaults(run=command_statespace)
 
     args = parser.parse_args(argv)
     try:

@@ -1,9 +1,10 @@
-* channel rig: supply, ptat reference, microphone from node src, gain code 4, envelope load
+* channel rig: supply, ptat reference, microphone from node src, nominal gain code 9, envelope load
+.include cells/incus_channel.spice
 .include benches/lib/ptat_ref.spice
 .include benches/lib/mic.spice
 .include benches/lib/env_load.spice
-.include benches/lib/channel_probed.spice
 .param vdd0 = {vdd}
+.param gain = 9
 
 vdd vdd 0 pwl(0 {vdd0} 100u {vdd})
 vddr vddr 0 {vdd}
@@ -11,14 +12,14 @@ xref vddr irefo ptat_ref
 viref irefo iref 0
 xmic vinp vinn src mic
 
-* gain code 4: tail 50 nA
-vg0 g0 0 0
-vg1 g1 0 0
-vg2 g2 0 pwl(0 {vdd0} 100u {vdd})
-vg3 g3 0 0
+* gain code: tail (code + 1) x iref
+vg0 g0 0 {vdd*(gain - 2*floor(gain/2))}
+vg1 g1 0 {vdd*(floor(gain/2) - 2*floor(gain/4))}
+vg2 g2 0 {vdd*(floor(gain/4) - 2*floor(gain/8))}
+vg3 g3 0 {vdd*floor(gain/8)}
 
-* loop port pairs, joined by 0 V probes from the driving side to the sensing side
-xch vdd 0 vinp vinn iref g0 g1 g2 g3 ienv ls1a ls1b ls2a ls2b opea opeb zeroa zerob bpf_out fwr_in channel_probed
+* loop pairs joined by 0 V probes from the driving side to the sensing side; vout reads the core output
+xch vdd 0 vinp vinn iref g0 g1 g2 g3 ienv ls1a ls1b ls2a ls2b opea opeb zeroa zerob bpf_out fwr_in incus_channel
 vp_ls1 ls1a ls1b dc 0 ac 0
 vp_ls2 ls2a ls2b dc 0 ac 0
 vp_ope opea opeb dc 0 ac 0
