@@ -19,7 +19,7 @@ sim:
 
 plots:
 	signoff sim $(CONFIG) statespace --corner tt
-	$(PYTHON) tools/plot_statespace.py build/signoff/incus.sim.statespace/spec/statespace/tt docs/statespace.png
+	$(PYTHON) tools/plot_statespace.py build/signoff/incus.sim.statespace/spec/statespace/tt doc/statespace.png
 
 lock:
 	signoff lock

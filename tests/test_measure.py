@@ -212,3 +212,76 @@ def test_command_prints_figure(capsys):
 def test_unknown_vector_fails(capsys):
     status = measure.main(["ac", case("bandpass.dat"), "--vector", "nothing"])
     assert status == 1
+
+
+# full wave, state space
+
+def test_full_wave_of_known_envelope():
+    table = measure.read_table(case("chan_full.dat"))
+    t, iout = measure.window(table["time"], table["iout"], 32e-3, 40e-3)
+    assert measure.full_wave_db(2 / math.pi * 4e-9, t, iout) == pytest.approx(0.0, abs=0.05)
+
+
+def test_full_wave_catches_half_wave():
+    table = measure.read_table(case("chan_half.dat"))
+    t, iout = measure.window(table["time"], table["iout"], 32e-3, 40e-3)
+    assert measure.full_wave_db(1 / math.pi * 4e-9, t, iout) == pytest.approx(-6.02, abs=0.05)
+
+
+@pytest.mark.parametrize("bad", [0.0, -1e-9])
+def test_full_wave_voids_non_positive_envelope(bad):
+    t = np.linspace(0, 1e-3, 100)
+    with pytest.raises(measure.MeasureError):
+        measure.full_wave_db(bad, t, np.sin(2 * math.pi * 1000 * t))
+
+
+def test_chan_command_prints_full_wave(capsys):
+    code = measure.main(["chan", case("chan_half.dat"), "--vector", "ienv", "--current", "iout",
+                         "--windows", "10e-3:20e-3", "32e-3:40e-3", "32e-3:40e-3", "32e-3:40e-3"])
+    assert code == 0
+    out = capsys.readouterr().out
+    value = float(out.split("fw_db = ")[1].split()[0])
+    assert value == pytest.approx(-6.02, abs=0.05)
+
+
+def test_one_crossing_is_one_equilibrium():
+    points = measure.equilibria(*measure.read_grid(case("space_one.dat")))
+    assert len(points) == 1
+    assert points[0][0] == pytest.approx(0.82, abs=0.05)
+    assert points[0][1] == pytest.approx(0.47, abs=0.05)
+
+
+def test_two_crossings_are_two_equilibria():
+    points = measure.equilibria(*measure.read_grid(case("space_two.dat")))
+    assert len(points) == 2
+    assert points[0][0] == pytest.approx(0.52, abs=0.05)
+    assert points[1][0] == pytest.approx(0.82, abs=0.05)
+
+
+def test_state_held_by_leakage_counts():
+    points = measure.equilibria(*measure.read_grid(case("space_leak.dat")))
+    assert len(points) == 3
+    assert any(p[0] == pytest.approx(0.52, abs=0.05) and p[1] > 1.0 for p in points)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_union_merges_near_points_in_either_order(order):
+    lists = [[(0.82, 0.47)], [(0.83, 0.46), (0.52, 1.3)]]
+    if order:
+        lists.reverse()
+    assert len(measure.union(lists, 0.05)) == 2
+
+
+def test_statespace_command_counts_both_directions(capsys):
+    code = measure.main(["statespace", "--with-ope", case("space_one.dat"), case("space_two.dat"),
+                         "--without-ope", case("space_leak.dat")])
+    assert code == 0
+    out = capsys.readouterr().out
+    assert "n_equilibria = 2" in out
+    assert "n_equilibria_without_ope = 3" in out
+
+
+@pytest.mark.parametrize("name", ["missing.dat", "garbled.dat", "tone.dat"])
+def test_bad_grid_fails(name):
+    with pytest.raises(measure.MeasureError):
+        measure.read_grid(case(name))

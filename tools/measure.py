@@ -367,10 +367,14 @@ def command_startup(args):
     for name in args.runs:
         table = read_table(_path(f"{args.prefix}{name}.dat"))
         results[name] = t_valid(column(table, "time"), column(table, args.vector) > 0.5) * 1e3
+        parts = [f"{key} {t_valid(column(table, 'time'), table[key] > 0.5) * 1e3:.3g}"
+                 for key in table if key.startswith(args.vector + "_")]
+        if parts:
+            print(f"state {name}: last in band at ms, by criterion: {', '.join(parts)}")
     for name, value in results.items():
         print(f"state {name}: t_valid {value:.4g} ms")
         _say("t_valid_ms", value)
-    states = [name for name in results if name != "ramp"]
+    states = [name for name in results if name not in args.extra]
     _say("n_valid", float(sum(results[name] <= args.limit_ms for name in states)))
     key, value = worst(results, "max")
     print(f"slowest: {key} at {value:.4g} ms")
@@ -455,6 +459,7 @@ def main(argv=None):
     startup.add_argument("--runs", nargs="+", required=True)
     startup.add_argument("--vector", default="ok", help="1 where every node is in its valid band")
     startup.add_argument("--limit-ms", type=float, default=5.0)
+    startup.add_argument("--extra", nargs="*", default=["ramp"], help="runs judged by time but not counted in n_valid")
     startup.set_defaults(run=command_startup)
 
     chan = commands.add_parser("chan")

@@ -64,6 +64,31 @@ with open(os.path.join(here, "noise_parts.txt"), "w") as handle:
     for name, value in parts:
         handle.write(f"{name} = {value:.6e}\n")
 
+# state-space grids (rows: v2 steps, columns: v1 steps, 0 to 1.8 V by 50 mV), wrdata columns v1 v2 i1 i2
+v = np.arange(0, 1.8001, 0.05)
+g1, g2 = np.meshgrid(v, v)
+
+
+def grid(name, i1, i2):
+    write(name, ["v-sweep", "v(v2)", "i1", "i2"], [g1.ravel(), g2.ravel(), i1.ravel(), i2.ravel()])
+
+
+# one crossing at (0.82, 0.47)
+grid("space_one.dat", 1e-9 * (0.82 - g1), 1e-9 * (g1 - g2 - 0.35))
+# two crossings: (0.52, 0.17) and (0.82, 0.47)
+grid("space_two.dat", 1e-9 * (0.82 - g1) * (g1 - 0.52) / 0.1, 1e-9 * (g1 - g2 - 0.35))
+# a crossing and a state held by leakage: i1 = 0 at v1 = 0.52, |i2| at 20 pA where v2 > 1 V
+i2 = np.where((g2 > 1.0) & (g1 < 0.8), 2e-11, 1e-9 * (g1 - g2 - 0.35))
+grid("space_leak.dat", 1e-9 * (0.82 - g1) * (g1 - 0.52) / 0.1, i2)
+
+# channel: envelope ienv and core output iout; 1 kHz tone of 4 nA peak on 35 nA from 20 to 40 ms
+t = np.arange(0, 40.0001e-3, 20e-6)
+iout = 35e-9 + 4e-9 * np.sin(2 * math.pi * 1000 * t) * (t >= 20e-3)
+full = 2 / math.pi * 4e-9
+ienv = 1e-12 + full * (t >= 20e-3)
+write("chan_full.dat", ["time", "ienv", "iout"], [t, ienv, iout])
+write("chan_half.dat", ["time", "ienv", "iout"], [t, 1e-12 + 0.5 * full * (t >= 20e-3), iout])
+
 # garbled outputs
 with open(os.path.join(here, "garbled.dat"), "w") as handle:
     handle.write("time i(vout)\n0.0 1.0\n1e-6 2.0\n2e-6 x.5\n3e-6 4.0\n")
