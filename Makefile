@@ -2,19 +2,22 @@ CONFIG := signoff/incus.toml
 CORNER ?= tt
 PYTHON ?= python3
 
-.PHONY: test measure-test signoff sim plots lock clean
+.PHONY: test measure-test layout signoff sim plots lock clean
 
 test: measure-test signoff
 
 measure-test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+layout:
+	$(PYTHON) layout/bpf_core.py
+
+signoff: layout
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 
-sim:
+sim: layout
 	@for bench in bpf_ac chan power; do signoff sim $(CONFIG) $$bench --corner $(CORNER) --samples 0 || exit 1; done
 
 plots:

@@ -3,15 +3,15 @@ bpf_core ac response and distortion
 .include cells/bpf_core.spice
 
 vdd VDD 0 {vdd}
-* stand-in bias lines: 10 nA into unit diodes, cascode gates offset by ideal sources
+* stand-in bias lines: 10 nA into unit diodes; cascode gates offset by ideal sources as the bias mirror sets them
 iref_n VDD VCN 10n
 xbn VCN VCN 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 ecnc VCNC ncx VCN 0 1
-vcnc ncx 0 0.2
+vcnc ncx 0 0.14
 iref_p VCP 0 10n
 xbp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 ecpc VCPC pcx VCP 0 1
-vcpc pcx 0 -0.25
+vcpc pcx 0 -0.1
 
 * input: ideal 35 nA; output held by a pfet diode through a 0 V ammeter
 iin VDD IN dc 35n ac 1 sin(35n 14n 1k)
@@ -19,7 +19,7 @@ xop OUTH OUTH VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps
 vam OUTH OUT 0
 
 xdut VDD 0 VCN VCNC VCP VCPC IN OUT V1 V2 VTH LS1 LS1 LS2 LS2 bpf_core
-.nodeset v(V1)=0.95 v(V2)=0.58
+.nodeset v(V1)=0.83 v(V2)=0.46
 
 .control
 set num_threads=1
