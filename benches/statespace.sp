@@ -14,10 +14,10 @@ xoh_b OH_b OH_b VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 
 xb VDD 0 VCN_b VCNC_b VCP_b VCPC_b IN_b OH_b V1_b V2_b VTH_b LA_b LA_b LB_b LB_b bpf_core
 xope_b VDD 0 VCN_b V1_b V2_b VTH_b ope
 * the state nodes' p-well junctions, as in the channel
-xdw_v1a V1_a VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=602e-12 perim=200e-6
-xdw_v2a V2_a VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=301e-12 perim=100e-6
-xdw_v1b V1_b VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=602e-12 perim=200e-6
-xdw_v2b V2_b VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=301e-12 perim=100e-6
+xdw_v1a V1_a VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=535e-12 perim=105e-6
+xdw_v2a V2_a VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=255e-12 perim=66e-6
+xdw_v1b V1_b VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=535e-12 perim=105e-6
+xdw_v2b V2_b VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=255e-12 perim=66e-6
 vs1 V1_a 0 0.8
 vs2 V2_a 0 0.5
 e1 X1 0 V1_a 0 1

@@ -7,6 +7,6 @@ xope VDD VSS vcn v1 OPE_A vth ope
 xfwr VDD VSS vcn vcnc vcp vcpc OUT_B rect ZERO_A ZERO_B fwr
 xlpf VDD VSS vcn vcnc vcp vcpc rect IENV lpf_smooth
 * p-well junctions of the state nodes, kept out of the drawn core (anode p-well, cathode deep n-well)
-xdw_v1 v1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=602e-12 perim=200e-6
-xdw_v2 OPE_B VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=301e-12 perim=100e-6
+xdw_v1 v1 VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=535e-12 perim=105e-6
+xdw_v2 OPE_B VDD sky130_fd_pr__model__parasitic__diode_pw2dn area=255e-12 perim=66e-6
 .ends incus_channel
