@@ -1,159 +1,245 @@
-.subckt bias_mirror VDD VSS IREF VCNC VCP VCPC IIN
-* iref diode, cascoded; pin = vgs of the unit, 0.50 v at ss_cold
-xm1c IREF VCNC n1 VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ the vcnc unit: holds n1 near 0.15 v
-xm1 n1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ the vcn unit: w*l = 100
-* vcp: unit pfet diode at half current in two segments, cascoded, 5 na
-xn2a n2 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit in two segments: 5 na
-xn2b n2m IREF n2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ second segment
-xn2c VCP VCNC n2m VSS sky130_fd_pr__nfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ cascode at the unit cascode density
-xp2c VCP VCPC p2 VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ cascode at the unit cascode density
-xp2a p2m VCP VDD VDD sky130_fd_pr__pfet_01v8 w=4.6 l=20 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ unit at half current in two segments, w trimmed: a stack conducts more than its length says
-xp2b p2 VCP p2m VDD sky130_fd_pr__pfet_01v8 w=4.6 l=20 ad=1.334 as=1.334 pd=9.78 ps=9.78  $ second segment
-* vcnc: 2.5 na into a 13-segment nfet diode, l = 260 um
-* the vcnc source hangs on vcp, whose cascode hangs on vcnc: a zero-current state, left by this follower
-xsu VDD IREF VCNC VSS sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ start-up: lifts vcnc while iref sits high; vgs about -0.15 v once the diode conducts
-xp31 p31 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit in five segments: 2.5 na
-xp32 p32 VCP p31 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xp33 p33 VCP p32 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xp34 p34 VCP p33 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xp35 VCNC VCP p34 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xs1 VCNC VCNC s1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ segment: its density puts vcnc 0.14 v over vcn
-xs2 s1 VCNC s2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs3 s2 VCNC s3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs4 s3 VCNC s4 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs5 s4 VCNC s5 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs6 s5 VCNC s6 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs7 s6 VCNC s7 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs8 s7 VCNC s8 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs9 s8 VCNC s9 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs10 s9 VCNC s10 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs11 s10 VCNC s11 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs12 s11 VCNC s12 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xs13 s12 VCNC VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* vcpc: 2.5 na out of a 13-segment pfet diode
-xn41 n41 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit in five segments: 2.5 na
-xn42 n42 IREF n41 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn43 n43 IREF n42 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn44 n44 IREF n43 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xn45 VCPC IREF n44 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xq1 q1 VCPC VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ segment: its density puts vcpc 0.1 v under vcp
-xq2 q2 VCPC q1 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq3 q3 VCPC q2 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq4 q4 VCPC q3 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq5 q5 VCPC q4 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq6 q6 VCPC q5 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq7 q7 VCPC q6 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq8 q8 VCPC q7 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq9 q9 VCPC q8 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq10 q10 VCPC q9 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq11 q11 VCPC q10 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq12 q12 VCPC q11 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xq13 VCPC VCPC q12 VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* iin diode: 3.5 na into the iin device scaled 1/10 by segments
-xn5a n5 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=3.55 l=20 ad=1.0295 as=1.0295 pd=7.68 ps=7.68  $ 0.35 unit in two segments: 3.5 na, trimmed
-xn5b n5m IREF n5 VSS sky130_fd_pr__nfet_01v8 w=3.55 l=20 ad=1.0295 as=1.0295 pd=7.68 ps=7.68  $ second segment
-xn5c vb VCNC n5m VSS sky130_fd_pr__nfet_01v8 w=3.5 l=10 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ its cascode, same density as the unit cascode
-xd1 d1 vb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ segment of xo1: 20 of them = 1/10
-xd2 d2 vb d1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd3 d3 vb d2 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd4 d4 vb d3 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd5 d5 vb d4 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd6 d6 vb d5 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd7 d7 vb d6 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd8 d8 vb d7 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd9 d9 vb d8 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd10 d10 vb d9 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd11 d11 vb d10 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd12 d12 vb d11 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd13 d13 vb d12 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd14 d14 vb d13 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd15 d15 vb d14 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd16 d16 vb d15 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd17 d17 vb d16 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd18 d18 vb d17 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd19 d19 vb d18 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd20 d20 vb d19 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
-xd21 vb vb d20 VDD sky130_fd_pr__pfet_01v8 w=2 l=5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ replica of xo3 at 1/10
-* iin: 35 na, strong inversion, self-cascoded
-xo1 o1 vb VDD VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ strong inversion, w*l = 100 in two segments
-xo2 o2 vb o1 VDD sky130_fd_pr__pfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58  $ second segment
-xo3 IIN vb o2 VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ cascode, s = 64x the main device: xo1-xo2 sit just under vdsat, copied exactly by the diode
-* line decoupling, 4 pf mim each on the diode nodes: corner about 10 khz
-xcvcn IREF VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pf: the iref node is the vcn line
-xcvcnc VCNC VSS sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pf
-xcvcp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pf
-xcvcpc VCPC VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pf
-xcvb vb VDD sky130_fd_pr__cap_mim_m3_1 w=45 l=45  $ 4 pf
-* wire load: 2 ff + 1 ff a pin, 20 ff on a bias line that leaves
-ccw_IIN IIN VSS 20f
-ccw_IREF IREF VSS 19f
-ccw_VCNC VCNC VSS 20f
-ccw_VCP VCP VSS 20f
-ccw_VCPC VCPC VSS 20f
-ccw_d1 d1 VSS 4f
-ccw_d10 d10 VSS 4f
-ccw_d11 d11 VSS 4f
-ccw_d12 d12 VSS 4f
-ccw_d13 d13 VSS 4f
-ccw_d14 d14 VSS 4f
-ccw_d15 d15 VSS 4f
-ccw_d16 d16 VSS 4f
-ccw_d17 d17 VSS 4f
-ccw_d18 d18 VSS 4f
-ccw_d19 d19 VSS 4f
-ccw_d2 d2 VSS 4f
-ccw_d20 d20 VSS 4f
-ccw_d3 d3 VSS 4f
-ccw_d4 d4 VSS 4f
-ccw_d5 d5 VSS 4f
-ccw_d6 d6 VSS 4f
-ccw_d7 d7 VSS 4f
-ccw_d8 d8 VSS 4f
-ccw_d9 d9 VSS 4f
-ccw_n1 n1 VSS 4f
-ccw_n2 n2 VSS 4f
-ccw_n2m n2m VSS 4f
-ccw_n41 n41 VSS 4f
-ccw_n42 n42 VSS 4f
-ccw_n43 n43 VSS 4f
-ccw_n44 n44 VSS 4f
-ccw_n5 n5 VSS 4f
-ccw_n5m n5m VSS 4f
-ccw_o1 o1 VSS 4f
-ccw_o2 o2 VSS 4f
-ccw_p2 p2 VSS 4f
-ccw_p2m p2m VSS 4f
-ccw_p31 p31 VSS 4f
-ccw_p32 p32 VSS 4f
-ccw_p33 p33 VSS 4f
-ccw_p34 p34 VSS 4f
-ccw_q1 q1 VSS 4f
-ccw_q10 q10 VSS 4f
-ccw_q11 q11 VSS 4f
-ccw_q12 q12 VSS 4f
-ccw_q2 q2 VSS 4f
-ccw_q3 q3 VSS 4f
-ccw_q4 q4 VSS 4f
-ccw_q5 q5 VSS 4f
-ccw_q6 q6 VSS 4f
-ccw_q7 q7 VSS 4f
-ccw_q8 q8 VSS 4f
-ccw_q9 q9 VSS 4f
-ccw_s1 s1 VSS 4f
-ccw_s10 s10 VSS 4f
-ccw_s11 s11 VSS 4f
-ccw_s12 s12 VSS 4f
-ccw_s2 s2 VSS 4f
-ccw_s3 s3 VSS 4f
-ccw_s4 s4 VSS 4f
-ccw_s5 s5 VSS 4f
-ccw_s6 s6 VSS 4f
-ccw_s7 s7 VSS 4f
-ccw_s8 s8 VSS 4f
-ccw_s9 s9 VSS 4f
-ccw_vb vb VSS 9f
-ccw_vb_r vb VSS 31f
-ccw_vcnc_r VCNC VSS 26f
-ccw_vcp_r VCP VSS 17f
-ccw_vcpc_r VCPC VSS 24f
+.subckt bias_mirror VDD VSS IREF VCN VCNC VCP VCPC IIN
+* master: iref into the cascoded unit diode; the pin is the unfiltered vcn
+xm1c IREF VCNC n1 VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ cascode: holds n1 where the unit cascodes hold theirs
+xm1 n1 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit diode; the pin sits at its vgs, 0.50 v at ss_cold
+* reference for bias copies
+xnr0 rp IREF nr_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ 24 unit segments: about 1/17 of iref, copied by single units below
+xnr1 nr_1 IREF nr_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr2 nr_2 IREF nr_3 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr3 nr_3 IREF nr_4 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr4 nr_4 IREF nr_5 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr5 nr_5 IREF nr_6 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr6 nr_6 IREF nr_7 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr7 nr_7 IREF nr_8 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr8 nr_8 IREF nr_9 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr9 nr_9 IREF nr_10 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr10 nr_10 IREF nr_11 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr11 nr_11 IREF nr_12 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr12 nr_12 IREF nr_13 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr13 nr_13 IREF nr_14 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr14 nr_14 IREF nr_15 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr15 nr_15 IREF nr_16 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr16 nr_16 IREF nr_17 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr17 nr_17 IREF nr_18 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr18 nr_18 IREF nr_19 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr19 nr_19 IREF nr_20 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr20 nr_20 IREF nr_21 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr21 nr_21 IREF nr_22 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr22 nr_22 IREF nr_23 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnr23 nr_23 IREF VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpr rp rp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ p reference diode
+xprn rn rp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy
+xnrn rn rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ n reference diode
+* vcn: filtered master line
+xpbn0 pbn_1 rp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bias of the replica, about 1/3 of the reference
+xpbn1 pbn_2 rp pbn_1 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpbn2 pbn_3 rp pbn_2 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpbn3 vgn rp pbn_3 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbn vgn vgn IREF VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ replica: sets the pseudo-resistor at the diode node's potential
+xnbn0 IREF rn nbn_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ takes the bias current back out of the diode node
+xnbn1 nbn_1 rn nbn_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbn2 nbn_2 rn nbn_3 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbn3 nbn_3 rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrn0 IREF vgn VCN VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ pseudo-resistor: g = m i_bias / ut, ptat current over ut holds the corner over temperature
+xmrn1 IREF vgn VCN VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrn2 IREF vgn VCN VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrn3 IREF vgn VCN VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrn4 IREF vgn VCN VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrn5 IREF vgn VCN VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtdn sdn rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xadn0 adn IREF sdn VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadn1 adn IREF sdn VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadn2 adn IREF sdn VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadn3 adn IREF sdn VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdn0 zdn VCN sdn VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdn1 zdn VCN sdn VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdn2 zdn VCN sdn VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xldn adn adn VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkdn zdn adn VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzdn zdn zdn VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xodn wdn zdn VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xwdn wdn wdn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbln wdn rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleed
+xpdnn VCN wdn VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pull-down
+xtun sun rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xaun0 zun IREF sun VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaun1 zun IREF sun VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaun2 zun IREF sun VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbun0 bun VCN sun VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbun1 bun VCN sun VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbun2 bun VCN sun VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbun3 bun VCN sun VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlun bun bun VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkun zun bun VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzun zun zun VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xoun wun zun VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xwun wun wun VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xblun wun rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleed
+xxun yun wun VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xyun yun yun VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpupn VCN yun VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pull-up
+xcmn VCN VSS sky130_fd_pr__cap_mim_m3_1 w=90 l=90
+* conversion branch
+xcvc pdc VCNC cvn VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ cascode
+xcv cvn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+xcpc pdc gd cvp VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ cascode
+xcp cvp pdc VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit diode
+xpbp0 pbp_1 rp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bias of the replica, about 1/3 of the reference
+xpbp1 pbp_2 rp pbp_1 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpbp2 pbp_3 rp pbp_2 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpbp3 vgp rp pbp_3 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbp vgp vgp pdc VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ replica: sets the pseudo-resistor at the diode node's potential
+xnbp0 pdc rn nbp_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ takes the bias current back out of the diode node
+xnbp1 nbp_1 rn nbp_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbp2 nbp_2 rn nbp_3 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbp3 nbp_3 rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrp0 pdc vgp VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ pseudo-resistor: g = m i_bias / ut, ptat current over ut holds the corner over temperature
+xmrp1 pdc vgp VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrp2 pdc vgp VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrp3 pdc vgp VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrp4 pdc vgp VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmrp5 pdc vgp VCP VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtdp sdp rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xadp0 adp pdc sdp VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadp1 adp pdc sdp VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadp2 adp pdc sdp VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadp3 adp pdc sdp VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdp0 zdp VCP sdp VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdp1 zdp VCP sdp VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdp2 zdp VCP sdp VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xldp adp adp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkdp zdp adp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzdp zdp zdp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xodp wdp zdp VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xwdp wdp wdp VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xblp wdp rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleed
+xpdnp VCP wdp VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pull-down
+xtup sup rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xaup0 zup pdc sup VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaup1 zup pdc sup VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaup2 zup pdc sup VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbup0 bup VCP sup VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbup1 bup VCP sup VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbup2 bup VCP sup VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbup3 bup VCP sup VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlup bup bup VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkup zup bup VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzup zup zup VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xoup wup zup VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xwup wup wup VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xblup wup rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleed
+xxup yup wup VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xyup yup yup VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpupp VCP yup VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pull-up
+xcmp VCP VDD sky130_fd_pr__cap_mim_m3_1 w=80 l=80
+* iin diode and the vcpc line
+xivc gd VCNC ivn VSS sky130_fd_pr__nfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ cascode
+xiv ivn VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ unit
+xgd0 gd_1 gd VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ iin diode
+xgd1 gd_2 gd gd_1 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd2 gd_3 gd gd_2 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd3 gd_4 gd gd_3 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd4 gd_5 gd gd_4 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd5 gd_6 gd gd_5 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd6 gd_7 gd gd_6 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd7 gd_8 gd gd_7 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd8 gd_9 gd gd_8 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd9 gd_10 gd gd_9 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd10 gd_11 gd gd_10 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd11 gd_12 gd gd_11 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd12 gd_13 gd gd_12 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xgd13 gd gd gd_13 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpbi0 pbi_1 rp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bias of the replica, about 1/3 of the reference
+xpbi1 pbi_2 rp pbi_1 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpbi2 pbi_3 rp pbi_2 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpbi3 vgi rp pbi_3 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmbi vgi vgi gd VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ replica: sets the pseudo-resistor at the diode node's potential
+xnbi0 gd rn nbi_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ takes the bias current back out of the diode node
+xnbi1 nbi_1 rn nbi_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbi2 nbi_2 rn nbi_3 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnbi3 nbi_3 rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmri0 gd vgi VCPC VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ pseudo-resistor: g = m i_bias / ut, ptat current over ut holds the corner over temperature
+xmri1 gd vgi VCPC VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmri2 gd vgi VCPC VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmri3 gd vgi VCPC VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xtdi sdi rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xadi0 adi gd sdi VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadi1 adi gd sdi VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadi2 adi gd sdi VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadi3 adi gd sdi VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdi0 zdi VCPC sdi VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdi1 zdi VCPC sdi VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdi2 zdi VCPC sdi VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xldi adi adi VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkdi zdi adi VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzdi zdi zdi VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xodi wdi zdi VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xwdi wdi wdi VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbli wdi rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleed
+xpdni VCPC wdi VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pull-down
+xtui sui rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xaui0 zui gd sui VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaui1 zui gd sui VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xaui2 zui gd sui VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbui0 bui VCPC sui VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbui1 bui VCPC sui VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbui2 bui VCPC sui VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbui3 bui VCPC sui VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xlui bui bui VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkui zui bui VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzui zui zui VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xoui wui zui VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xwui wui wui VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xblui wui rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleed
+xxui yui wui VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xyui yui yui VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpupi VCPC yui VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pull-up
+xcmi VCPC VDD sky130_fd_pr__cap_mim_m3_1 w=120 l=120
+xio0 io_1 VCPC VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ iin
+xio1 io_2 VCPC io_1 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xio2 io_3 VCPC io_2 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xio3 IIN VCPC io_3 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+* vcnc
+xpvf0 pvf_1 rp VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bias
+xpvf1 pvf_2 rp pvf_1 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpvf2 pvf_3 rp pvf_2 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xpvf3 vf rp pvf_3 VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvf0 vf vf mvf_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ diode
+xmvf1 mvf_1 vf mvf_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvf2 mvf_2 vf mvf_3 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvf3 mvf_3 vf mvf_4 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvf4 mvf_4 vf mvf_5 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvf5 mvf_5 vf mvf_6 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvf6 mvf_6 vf mvf_7 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmvf7 mvf_7 vf IREF VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnvf0 IREF rn nvf_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ takes the bias current back out of the diode node
+xnvf1 nvf_1 rn nvf_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnvf2 nvf_2 rn nvf_3 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xnvf3 nvf_3 rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmur VDD vf rc VSS sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ replica follower
+xnrc rc rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xmu VDD vf VCNC VSS sky130_fd_pr__nfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6  $ follower
+xnuc VCNC rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xtdc sdc rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ tail
+xadc0 adc rc sdc VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadc1 adc rc sdc VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadc2 adc rc sdc VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xadc3 adc rc sdc VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdc0 zdc VCNC sdc VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdc1 zdc VCNC sdc VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xbdc2 zdc VCNC sdc VSS sky130_fd_pr__nfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xldc adc adc VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xkdc zdc adc VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xzdc zdc zdc VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=2 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xodc wdc zdc VDD VDD sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.6 ps=100.6
+xwdc wdc wdc VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xblc wdc rn VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ bleed
+xpdnc VCNC wdc VSS VSS sky130_fd_pr__nfet_01v8 w=10 l=4 ad=2.9 as=2.9 pd=20.58 ps=20.58  $ pull-down
+* wire load: 20 ff on each line that leaves
+ccw_iref IREF VSS 20f
+ccw_vcn VCN VSS 20f
+ccw_vcnc VCNC VSS 20f
+ccw_vcp VCP VSS 20f
+ccw_vcpc VCPC VSS 20f
+ccw_iin IIN VSS 20f
 .ends bias_mirror
