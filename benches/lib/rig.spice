@@ -27,3 +27,6 @@ vp_zero zeroa zerob dc 0 ac 0
 vout fwr_in bpf_out 0
 vienv ienv ienvl 0
 xload ienvl env_load
+
+* the operating point search starts near the valid state; the start-up bench sets its own states
+.nodeset v(xch.v1) = 0.83 v(opeb) = 0.46
