@@ -28,5 +28,6 @@ vout fwr_in bpf_out 0
 vienv ienv ienvl 0
 xload ienvl env_load
 
-* the operating point search starts near the valid state; the start-up bench sets its own states
-.nodeset v(xch.v1) = 0.83 v(opeb) = 0.46
+* the operating point search starts near the valid state (its corner trend follows the supply of the
+* locked corners); the start-up bench sets its own states
+.nodeset v(xch.v1) = {0.828 - 0.54*(vdd - 1.8)} v(opeb) = {0.455 - 0.23*(vdd - 1.8)}
