@@ -1,0 +1,182 @@
+Design review
+=============
+
+The channel plan was reviewed three times before and during design: once on the first
+plan (R1 to R12), once on the measured first cut (R13 to R20, with the three cases of a
+second reading of the plan, C1 to C3) and once on the revised plan (R21 to R26). Each
+row gives the failing case that was shown, its severity, what the design does about it
+and the run that answers it. Severity is high where a row of the specification fails,
+medium where a row passes only by chance or a check is blind, and low where a margin or
+a figure of the documents is wrong. Figures are from the runs named in the last column;
+RESULTS marks what the run of the present design gave (see the README for the run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix, or reason for none
+     - answered by
+   * - R1
+     - A pfet log-domain core stacks two pfet VSG of 0.80 to 1.02 V at ss and 0 C, so its
+       sinks and level shifts have no headroom at 1.62 V.
+     - high
+     - The log-domain devices are nfet_01v8 in isolated p-wells; no stack holds more than
+       one pfet VSG and two saturation voltages.
+     - bpf_core_dc at the three corners: every core device saturated.
+   * - R2
+     - Five shot-noise branches, the input current source and a sink on the noise node sum
+       to 13 to 16 uV against 12.
+     - high
+     - Noise is read through an ammeter on the core output and a CCVS in the bench; each
+       block's share is printed.
+     - noise at every corner. RESULTS
+   * - R3
+     - The bias diode's and the reference's noise reach the signal through the 3.5:1 input
+       current copy.
+     - high
+     - Superseded by R13 and R23: filtered master lines, IIN in strong inversion on a
+       filtered gate.
+     - noise (bias share); bias_mirror_dc (IIN noise).
+   * - R4
+     - Noise budgeted at 27 C only; at 70 C shot noise is 7% higher.
+     - medium
+     - Noise is run at ff_hot and ss_cold as well.
+     - noise at ff_hot. RESULTS
+   * - R5
+     - A slow low-pass and a fixed 50 pA IENV band need 5.7 to 8.6 ms from a rail.
+     - high
+     - Low-pass near 400 Hz with a rail clamp; the IENV band is 1% of the same run's
+       10 mV envelope (R20).
+     - startup at every corner; lpf_ac. RESULTS
+   * - R6
+     - A folded input would put the OTA output at 0.1 to 0.2 V and starve its mirror.
+     - medium
+     - No fold: the OTA drives the core's input diode directly.
+     - ota_front_dc.
+   * - R7
+     - The f0 error terms add to 26.5%; cap low at ff_hot reaches 1284 Hz.
+     - high
+     - f0 designed near 975 Hz at tt with the wiring counted; 80 units of 30 um a side.
+     - bpf_ac, 30 samples a corner, on the extracted core. RESULTS
+   * - R8
+     - A phase margin cannot be taken inside a leaf, nor inside its extraction.
+     - high
+     - Every linear local loop crosses a port pair joined in the top.
+     - stab at every corner. RESULTS
+   * - R9
+     - 10 pA of idle IENV on a 54 pA mean at 0.1 mV gives +1.3 dB of envelope error.
+     - medium
+     - Idle IENV at most 3 pA at every corner, leakage included.
+     - chan (idle_pa); fwr_tran. RESULTS
+   * - R10
+     - With small off-band tones a dead rectifier gives E near zero and an infinite
+       selectivity.
+     - high
+     - Off-band tones at 10 mV; a non-positive envelope voids the run; E(1k) printed.
+     - chan at every corner.
+   * - R11
+     - Twelve listed states with duplicates and a failed measure kept the last state's
+       time.
+     - medium
+     - Exactly ten states; the ramp and the states past the elimination threshold print
+       their own times; a state never valid prints the run length; a failed measure fails
+       the run.
+     - startup; the planted ope fault.
+   * - R12
+     - THD budgeted at 27 C; at 0 C the PTAT currents fall 9% while gm holds.
+     - medium
+     - THD run at ss_cold first (R25).
+     - thd at ss_cold. RESULTS
+   * - R13
+     - Bias generators, not the signal path, made most of the first cut's 104 uV: the core's
+       own one-unit pfet line, the VCN diode, the replica branches and the reference.
+     - high
+     - One filtered nfet master line and a filtered pfet line made from it, with bypasses
+       from the rails; every core current from units of those lines; the replica nodes
+       held by 18 pF each.
+     - noise shares at every corner. RESULTS
+   * - R14
+     - gm of 0.57 uA/V on a 35 nA core modulates it by 23% at 10 mV, so the core's noise
+       is referred through a small gain.
+     - high
+     - Nominal gain code 9 (tail 100 nA) in every bench but power, which runs code 15.
+     - noise; thd at ss_cold; power. RESULTS
+   * - R15
+     - Followers and replicas of W*L 10 to 20 um2 and W under 2 um sit in the signal path.
+     - medium
+     - Every core device whose noise reaches a state node or IIN has W*L of 100 um2 or
+       more and W of 2 um or more.
+     - noise shares; the core netlist.
+   * - R16
+     - Q reached 25 in one mismatch sample: damping set by a difference of replica
+       voltages.
+     - high
+     - Damping is a unit sink (2.5 units); the replicas are unit devices beside the devices
+       they copy; Q's spread is printed.
+     - bpf_ac, 30 samples a corner. RESULTS
+   * - R17
+     - The class-AB rectifier input jumps at each zero crossing (odd harmonics of 0.06 nA),
+       and its zero servo has -30 to -55 deg and settles last.
+     - high
+     - Class-A held input, half-wave split after a mirror; see fwr.
+     - thd; stab; startup. RESULTS
+   * - R18
+     - The elimination loop at its trip point has no phase margin.
+     - medium
+     - Superseded by R22.
+     - R22.
+   * - R19 (C3)
+     - A rectifier that passes one half-wave meets every row: the envelope halves at every
+       tone, so selectivity and a fitted envelope do not move.
+     - high
+     - chan.fw_db: the envelope at 1 kHz against the mean of abs(i - mean(i)) of the core's
+       own output, a project row within 1 dB; the fault that ties off one half.
+     - chan at every corner; planted fault fwr_half_tied_off. RESULTS
+   * - R20 (C1)
+     - Nodes released from VDD need 6.8 ms at 0.2 V/ms and the low-pass 15 ms; the IENV
+       band was a fixed 90 pA.
+     - high
+     - Every state node has a device that is off near its valid value and pulls it off
+       either rail; the IENV band is 1% of the same run's 10 mV envelope.
+     - startup at every corner. RESULTS
+   * - R21 (C2)
+     - A line filter below 260 Hz cannot settle to 0.77 mV in 1 ms, and a bypass fed by
+       IREF slews too slowly.
+     - high
+     - Bypasses fed from the rails that let go near 10 mV; the line's tail runs in
+       parallel with the core's ringing.
+     - bias_mirror_start; startup states 9, 10 and the ramp. RESULTS
+   * - R22
+     - A stable linear corrector parks V1 at its threshold wherever the core's drift there
+       points to the false state.
+     - high
+     - Comparator with about 20 mV of hysteresis, trip near VTH - 70 mV, below the 10 mV
+       tone's 23 to 31 mV dip; one equilibrium with ope in; start-ups just past the trip
+       and inside the hysteresis band.
+     - statespace.n_equilibria at every corner; startup states trip and band. RESULTS
+   * - R23
+     - IIN's pfet line was unfiltered: 7.6 pA, 5.9 uV.
+     - medium
+     - IIN from a strong-inversion pfet on its own filtered gate.
+     - bias_mirror_dc (IIN noise); noise shares.
+   * - R24
+     - The core's ringing was budgeted at tt; at ss_cold with cap high it takes 2.8 ms to
+       1%.
+     - medium
+     - Start-up runs ss_cold first; one run with the mismatch seed of the highest Q.
+     - startup at ss_cold; the worst-Q seed run. RESULTS
+   * - R25
+     - The core's THD target sat at tt's modulation; at 0 C m is 0.61.
+     - medium
+     - THD is run at ss_cold first.
+     - thd at ss_cold. RESULTS
+   * - R26
+     - The OTA's strong-inversion mirror goes into triode at ff_hot's 10 mV trough (input
+       node 0.27 to 0.38 V).
+     - medium
+     - The mirror is three W=3 L=20 devices a side in moderate inversion: at ff_hot's trough
+       (0.334 V) its top device has 0.30 V across a 0.08 V saturation voltage.
+     - a transient at ff_hot of the channel with the 10 mV tone (OTA operating point).
