@@ -1,24 +1,28 @@
-lpf_smooth: current gain and corner at 2 na, and settling from a rail state
+lpf_smooth: corner and dc gain at 2 nA, mean of full-wave tones, idle, settling from each rail
 .option abstol=1e-15 reltol=1e-4 gmin=1e-15
-.param vcic=0
+.option method=gear
+.param vcic=0 pk=0 idc=2n
 vdd VDD 0 {vdd}
-* bias lines: ptat 10 na into unit diodes
-biref_n VDD VCN i=10n*(temper+273.15)/300.15
-xbn VCN VCN 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-biref_p VCP 0 i=10n*(temper+273.15)/300.15
-xbp VCP VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-biref_nc VDD VCNC i=10n*(temper+273.15)/300.15
-xbnc VCNC VCNC 0 0 sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-biref_pc VCPC 0 i=10n*(temper+273.15)/300.15
-xbpc VCPC VCPC VDD VDD sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* input: 2 na dc, unit ac
-iin 0 LIN dc 2n ac 1
+
+* bias lines from the channel's own mirror, fed by a bench PTAT reference
+biref VDD VCN i=10n*(temper+273.15)/300.15
+xbias VDD 0 VCN VCNC VCP VCPC IINB bias_mirror
+xiinl IINB IINB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
+
+* input: dc plus an ideal full-wave rectified 1 kHz tone, unit ac
+iin 0 LIN dc {idc} ac 1
+bfw 0 LIN i=pk*abs(sin(2*pi*1k*time))
 xlpf VDD 0 VCN VCNC VCP VCPC LIN LOUT lpf_smooth
 vlam LOUT ENV 0
 xload ENV env_load
 .include lib/env_load.spice
+.ic v(xlpf.VC)={vcic}
+
 .control
 set num_threads=1
+op
+let rl = v(vdd)
+set railv = $&rl
 ac dec 40 1 100k
 let g = mag(i(vlam))
 meas ac gdc find g at=1
@@ -26,19 +30,46 @@ let g3 = gdc/sqrt(2)
 meas ac fc_hz when g=g3 fall=1
 echo dc_gain = $&gdc
 destroy all
-* step from both rails of the state node: hold vc at the rail for the op, then release
-let tw = 0
-foreach rv 0 1
-  if $rv = 0
-    alterparam vcic = 0
-  else
-    alterparam vcic = 1
-  end
+
+* full-wave tones: mean of ienv against the mean of the input, 8 whole periods
+alterparam idc = 0
+let pk = vector(4)
+compose pk values 0 0.2n 5n 20n
+let k = 0
+while k < 4
+  let a = pk[k]
+  alterparam pk = $&a
   reset
-  tran 5u 15m 0 10u
-  let ie = i(vlam)
-  meas tran ifin avg ie from=13m to=15m
-  let er = abs(ie/ifin - 1)
+  tran 5u 20m 0 5u
+  meas tran em avg i(vlam) from=12m to=20m
+  let ratio = em/(2/pi*a + 1e-30)
+  if k = 0
+    let ep = em*1e12
+    echo ienv_idle_pa = $&ep
+  end
+  if k = 1
+    echo mean_ratio_0p2 = $&ratio
+  end
+  if k = 2
+    echo mean_ratio_5 = $&ratio
+  end
+  if k = 3
+    echo mean_ratio_20 = $&ratio
+  end
+  destroy all
+  let k = k + 1
+end
+
+* settling from each rail of vc at 2 nA: time after which ienv stays within 1% of its final value
+alterparam pk = 0
+alterparam idc = 2n
+foreach rv 0 1
+  let vv = $rv*$railv
+  alterparam vcic = $&vv
+  reset
+  tran 5u 10m 0 5u
+  meas tran ifin avg i(vlam) from=8m to=10m
+  let er = abs(i(vlam)/ifin - 1)
   let n = length(er)
   let j = n - 1
   while j > 0
@@ -48,13 +79,43 @@ foreach rv 0 1
     let j = j - 1
   end
   let ts = time[j]*1e3
-  echo t_settle_ms_from_$rv = $&ts
-  if ts > tw
-    let tw = ts
+  if $rv = 0
+    echo t_settle_ms_0 = $&ts
+  else
+    echo t_settle_ms_vdd = $&ts
   end
-  destroy tran1
+  destroy all
 end
-echo t_settle_ms = $&tw
+
+* the same with an idle input: time after which ienv stays within 0.12 nA of its idle value
+alterparam idc = 0
+reset
+tran 5u 20m 0 5u
+meas tran iid avg i(vlam) from=15m to=20m
+let iip = iid*1e12
+set iids = $&iip
+destroy all
+foreach rv 0 1
+  let vv = $rv*$railv
+  alterparam vcic = $&vv
+  reset
+  tran 5u 10m 0 5u
+  let er = abs(i(vlam) - $iids*1e-12)
+  let n = length(er)
+  let j = n - 1
+  while j > 0
+    if er[j] > 120p
+      break
+    end
+    let j = j - 1
+  end
+  let ts = time[j]*1e3
+  if $rv = 0
+    echo t_idle_ms_0 = $&ts
+  else
+    echo t_idle_ms_vdd = $&ts
+  end
+  destroy all
+end
 .endc
-.ic v(xlpf.VC)={vcic*vdd}
 .end

@@ -1,43 +1,60 @@
 .subckt lpf_smooth VDD VSS VCN VCNC VCP VCPC IN OUT
-* log-domain pair: i2/i3 = iin/iout, c dvc/dt = i2 - i3, tau = 2 ut c/(kappa itau)
-xm1 IN IN VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ input diode, w/l 0.25, small gate for pa
-xm4 D4 VC VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ output, matches xm1
-xm2 D2 IN X VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ w/l 20: ratio 80 lifts x off the rail
-xm3 D3 VC X VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ matches xm2
-* tail itau 1 na: five units of w 2.5 in series
-xt1 X VCN T1 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ series stack, l 100 in all
-xt2 T1 VCN T2 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ series stack
-xt3 T2 VCN T3 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ series stack
-xt4 T3 VCN T4 VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ series stack
-xt5 T4 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ series stack
-xp2 D2 D2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l 12 against dibl at the low idle vc; pole still far above fc
-xp2m VC D2 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i2 into vc
-xp3 D3 D3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ l 12 against dibl at the low idle vc; pole still far above fc
-xp3m D3N D3 VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ copy of i3
-xn3 D3N D3N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ flip diode
-xn3m VC D3N VSS VSS sky130_fd_pr__nfet_01v8 w=4 l=12 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ i3 out of vc
-xp4 D4 D4 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ output diode, long against dibl
-xp4m OUT D4 VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=10 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ ienv sourced to out
-* rail clamp: two stacked diodes, off at the working vc, drain vc fast from vdd
-xk1 VC VC K1 VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack of two: pa at the working vc
-xk2 K1 K1 VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ stack
-* state capacitor, 4 units 26x26 um (5.4 pF)
-xc0 VC VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xc1 VC VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xc2 VC VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
-xc3 VC VSS sky130_fd_pr__cap_mim_m3_1 w=26 l=26
+* log-domain integrator: c dvc/dt = i2 - itau with i2*iout = iin*itau, so tau diout/dt = iin - iout, tau = c n ut/itau
+* m2 and md sit in their own p-well, body to vc
+xm1 IN IN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ input diode, small gate: in follows the rectified current
+xm2 D2 IN VC VC sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ 125x the w/l of m1: lifts vc 0.17 V off vss; small gate on in
+xm2c VDD U2 D2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode: d2 sits at u, m2 sees md's drain voltage
+xmd U U VC VC sky130_fd_pr__nfet_01v8 w=25 l=2 ad=7.25 as=7.25 pd=50.58 ps=50.58  $ itau diode on vc, matches m2
+xmo DO U VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ output, matches m1: dc gain 1
+xmoc OD U2 DO VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cascode: mo's drain near its gate, as m1's
+xmdt U2 U2 U VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ stacked diode, gate of both cascodes
+* itau: one reference, three equal pfet copies
+* one copy feeds u, two are folded out of vc, so the sink is 2 itau by matching: the gain is itau/(isink - itau)
+xta0 TA VCN TA1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ itau about 0.25 nA, ten narrow segments
+xta1 TA1 VCN TA2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xta2 TA2 VCN TA3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xta3 TA3 VCN TA4 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xta4 TA4 VCN TA5 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xta5 TA5 VCN TA6 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xta6 TA6 VCN TA7 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xta7 TA7 VCN TA8 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xta8 TA8 VCN TA9 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xta9 TA9 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xtad TA TA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ reference diode
+xtau U2 TA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtb TS TA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtc TS TA VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtst TS TS TSM VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ stacked diode: the sink's drain sits at tsm, as the diode's
+xtsd TSM TSM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsk VC TS TSK VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xtsm TSK TSM VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* ienv sourced to out
+xpod OD OD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpo OUT OD VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=20 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* vc off vdd
+xkd VSS VSS VC VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ pfet diode: conducts above 0.5 V, vc works below 0.45 V
+xc0 VC VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24  $ 1.15 pF and the wells of m2 and md: corner 340 to 550 Hz
 * wire load: 2 fF + 1 fF per pin
-cw_IN IN VSS 6f
-cw_VC VC VSS 12f
-cw_X X VSS 5f
-cw_D2 D2 VSS 5f
-cw_D3 D3 VSS 5f
-cw_D3N D3N VSS 5f
-cw_D4 D4 VSS 5f
+cw_D2 D2 VSS 4f
+cw_DO DO VSS 4f
+cw_IN IN VSS 5f
+cw_OD OD VSS 6f
 cw_OUT OUT VSS 3f
-cw_T1 T1 VSS 4f
-cw_T2 T2 VSS 4f
-cw_T3 T3 VSS 4f
-cw_T4 T4 VSS 4f
-cw_K1 K1 VSS 4f
+cw_TA TA VSS 8f
+cw_TA1 TA1 VSS 4f
+cw_TA2 TA2 VSS 4f
+cw_TA3 TA3 VSS 4f
+cw_TA4 TA4 VSS 4f
+cw_TA5 TA5 VSS 4f
+cw_TA6 TA6 VSS 4f
+cw_TA7 TA7 VSS 4f
+cw_TA8 TA8 VSS 4f
+cw_TA9 TA9 VSS 4f
+cw_TS TS VSS 7f
+cw_TSK TSK VSS 4f
+cw_TSM TSM VSS 6f
+cw_U U VSS 6f
+cw_U2 U2 VSS 7f
+cw_VC VC VSS 7f
+cw_VCN VCN VSS 12f
 .ends lpf_smooth
