@@ -8,8 +8,9 @@ vsrc src 0 dc 0.5 sin(0.5 {tone} 1k 0 0 0)
 .param ic_ota = 0 ic_ls1 = 0 ic_ls2 = 0 ic_zero = 0 ic_lpf = 0
 .param ic_vcn = 0 ic_vcnc = 0 ic_vcp = 0 ic_vcpc = 0 ic_vb1 = 0 ic_vb2 = 0
 .ic v(xch.v1) = {ic_v1} v(opeb) = {ic_v2}
-* the supplies start at their own value, so uic does not kick the nodes decoupled to them;
-* the microphone and its off-chip rc are settled before the channel starts (their 0.9 ms is the system's)
+* each run starts from the dc solution with the listed nodes held, so the nodes not listed sit where
+* the held ones put them; the microphone and its off-chip rc are settled before the channel starts
+* (their 0.9 ms is the system's)
 .ic v(vdd) = {vdd0} v(vddr) = {vdd} v(vinp) = 0.5 v(vinn) = 0.5
 .ic v(xch.bpf_in) = {ic_ota} v(ls1a) = {ic_ls1} v(ls2a) = {ic_ls2} v(zeroa) = {ic_zero} v(xch.xlpf.vc) = {ic_lpf}
 .ic v(xch.vcn) = {ic_vcn} v(xch.vcnc) = {ic_vcnc} v(xch.vcp) = {ic_vcp} v(xch.vcpc) = {ic_vcpc}
@@ -169,7 +170,7 @@ while k < 13
   alterparam ic_vb1 = $&bb1
   alterparam ic_vb2 = $&bb2
   reset
-  tran 20u 10m 0 20u uic
+  tran 20u 10m 0 20u
   let ok_i = abs(i(vout) - riq) le band_i*abs(riq)
   let ok_v1 = abs(v(xch.v1) - rv1) le band_v
   let ok_v2 = abs(v(opeb) - rv2) le band_v

@@ -28,6 +28,10 @@ vout fwr_in bpf_out 0
 vienv ienv ienvl 0
 xload ienvl env_load
 
-* the operating point search starts near the valid state (its corner trend follows the supply of the
-* locked corners); the start-up bench sets its own states
+* the operating point search starts near the valid state, which it does not always find alone
+* (the core and the bias mirror's bypasses have other dc solutions); the corner trend follows the
+* supply of the locked corners, and the start-up bench sets its own states
 .nodeset v(xch.v1) = {0.828 - 0.54*(vdd - 1.8)} v(opeb) = {0.455 - 0.23*(vdd - 1.8)}
+.nodeset v(xch.vcn) = {0.458 - 0.25*(vdd - 1.8)} v(iref) = {0.458 - 0.25*(vdd - 1.8)} v(xch.vcnc) = {0.605 - 0.25*(vdd - 1.8)}
+.nodeset v(xch.vcp) = {vdd - 0.976} v(xch.vcpc) = {vdd - 1.14} v(xch.bpf_in) = {0.411 - 0.28*(vdd - 1.8)}
+.nodeset v(xch.xfwr.x) = {vdd - 1.071} v(zeroa) = {vdd - 1.13} v(xch.xlpf.vc) = 0.025 v(xch.rect) = 0.161
