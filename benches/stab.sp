@@ -10,6 +10,9 @@ ii_zero 0 zeroa dc 0 ac 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+* the operating point is where a 30 ms power-up transient leaves the channel: Newton iteration
+* alone can land on one of the other dc solutions of the core and the bias mirror
+optran 0 0 0 20u 30m 0
 op
 let op_v1 = v(xch.v1)
 let op_v2 = v(opeb)
