@@ -23,7 +23,7 @@ iin_00o VDD IN_00o 35n
 xop_00o OH_00o OH_00o VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vam_00o OH_00o OUT_00o 0
 x_00o VDD 0 VCN VCNC VCP VCPC IN_00o OUT_00o V1_00o V2_00o VTH_00o LA_00o LA_00o LB_00o LB_00o bpf_core
-xope_00o VDD 0 VCN VCP V1_00o V2_00o VTH_00o ope
+xope_00o VDD 0 VCN V1_00o V2_00o VTH_00o ope
 .ic v(V1_00o)=0 v(V2_00o)=0
 iin_0vn VDD IN_0vn 35n
 xop_0vn OH_0vn OH_0vn VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -34,7 +34,7 @@ iin_0vo VDD IN_0vo 35n
 xop_0vo OH_0vo OH_0vo VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vam_0vo OH_0vo OUT_0vo 0
 x_0vo VDD 0 VCN VCNC VCP VCPC IN_0vo OUT_0vo V1_0vo V2_0vo VTH_0vo LA_0vo LA_0vo LB_0vo LB_0vo bpf_core
-xope_0vo VDD 0 VCN VCP V1_0vo V2_0vo VTH_0vo ope
+xope_0vo VDD 0 VCN V1_0vo V2_0vo VTH_0vo ope
 .ic v(V1_0vo)=0 v(V2_0vo)={vdd}
 iin_v0n VDD IN_v0n 35n
 xop_v0n OH_v0n OH_v0n VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -45,7 +45,7 @@ iin_v0o VDD IN_v0o 35n
 xop_v0o OH_v0o OH_v0o VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vam_v0o OH_v0o OUT_v0o 0
 x_v0o VDD 0 VCN VCNC VCP VCPC IN_v0o OUT_v0o V1_v0o V2_v0o VTH_v0o LA_v0o LA_v0o LB_v0o LB_v0o bpf_core
-xope_v0o VDD 0 VCN VCP V1_v0o V2_v0o VTH_v0o ope
+xope_v0o VDD 0 VCN V1_v0o V2_v0o VTH_v0o ope
 .ic v(V1_v0o)={vdd} v(V2_v0o)=0
 iin_vvn VDD IN_vvn 35n
 xop_vvn OH_vvn OH_vvn VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
@@ -56,15 +56,15 @@ iin_vvo VDD IN_vvo 35n
 xop_vvo OH_vvo OH_vvo VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vam_vvo OH_vvo OUT_vvo 0
 x_vvo VDD 0 VCN VCNC VCP VCPC IN_vvo OUT_vvo V1_vvo V2_vvo VTH_vvo LA_vvo LA_vvo LB_vvo LB_vvo bpf_core
-xope_vvo VDD 0 VCN VCP V1_vvo V2_vvo VTH_vvo ope
+xope_vvo VDD 0 VCN V1_vvo V2_vvo VTH_vvo ope
 .ic v(V1_vvo)={vdd} v(V2_vvo)={vdd}
 * reference copy for the valid state
 iin_r VDD IN_r 35n
 xop_r OH_r OH_r VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 vam_r OH_r OUT_r 0
 x_r VDD 0 VCN VCNC VCP VCPC IN_r OUT_r V1_r V2_r VTH_r LA_r LA_r LB_r LB_r bpf_core
-xope_r VDD 0 VCN VCP V1_r V2_r VTH_r ope
-.ic v(V1_r)=0.91 v(V2_r)=0.545
+xope_r VDD 0 VCN V1_r V2_r VTH_r ope
+.ic v(V1_r)=0.83 v(V2_r)=0.46
 * vcn starts near its operating point, vcp at vss (its diode pulls it up at once)
 .ic v(VCN)=0.45
 

@@ -3,8 +3,8 @@ fwr: loop gain of the zero servo by Tian's method at its port pair, idle, core s
 vdd VDD 0 {vdd}
 
 * bias lines from the channel's own mirror, fed by a bench PTAT reference
-biref VDD VCN i=10n*(temper+273.15)/300.15
-xbias VDD 0 VCN VCNC VCP VCPC IINB bias_mirror
+biref VDD IREFB i=10n*(temper+273.15)/300.15
+xbias VDD 0 IREFB VCN VCNC VCP VCPC IINB bias_mirror
 xiinl IINB IINB 0 0 sky130_fd_pr__nfet_01v8 w=25 l=10 ad=7.25 as=7.25 pd=50.58 ps=50.58
 
 * core output: cascoded sink of 3.5 units

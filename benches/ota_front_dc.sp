@@ -6,18 +6,17 @@ ota_front dc table, gm, tail per code, output headroom, hd3
 .options abstol=1e-16 reltol=1e-4
 vdd vdd 0 {vdd}
 xref vdd iref ptat_ref
-xbias vdd 0 vcn vcnc vcp vcpc iin bias_mirror
-viref_vcn iref vcn 0
+xbias vdd 0 iref vcn vcnc vcp vcpc iin bias_mirror
 
 * mic: 10 mv rms tone at 1 khz on 0.5 v
 vsrc src 0 dc 0.5 ac 1 sin(0.5 14.142m 1k)
 xmic vinp vinn src mic
 
-* gain code 4
-vg0 g0 0 0
+* gain code 9, the nominal
+vg0 g0 0 {vdd}
 vg1 g1 0 0
-vg2 g2 0 {vdd}
-vg3 g3 0 0
+vg2 g2 0 0
+vg3 g3 0 {vdd}
 vmota vdd vdda 0
 xota vdda 0 vinp vinn g0 g1 g2 g3 vcp out ota_front
 
@@ -28,16 +27,9 @@ xcore cin cin 0 0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=1
 
 * mirror output replica for its vdsat: gate at the mirror gate, drain swept
 vrep rd 0 0.5
-xr1 rd xota.x r1 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr2 r1 xota.x r2 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr3 r2 xota.x r3 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr4 r3 xota.x r4 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr5 r4 xota.x r5 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr6 r5 xota.x r6 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr7 r6 xota.x r7 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr8 r7 xota.x r8 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr9 r8 xota.x r9 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xr10 r9 xota.x 0 0 sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xr1 rd xota.x r1 0 sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr2 r1 xota.x r2 0 sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xr3 r2 xota.x 0 0 sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 
 .control
 set num_threads=1
@@ -45,7 +37,7 @@ op
 let out_v = v(cin)
 let out_na = i(vout)*1e9
 let iin_na = i(viin)*1e9
-let tail4_na = i(vmota)*1e9
+let tail9_na = i(vmota)*1e9
 let vx_v = v(xota.x)
 let tail_v = v(xota.tail)
 let tail_vsd_v = v(vdd) - v(xota.tail)
@@ -56,7 +48,7 @@ let vcp_v = v(vcp)
 echo "out_v = $&out_v"
 echo "out_na = $&out_na"
 echo "iin_na = $&iin_na"
-echo "tail4_na = $&tail4_na"
+echo "tail9_na = $&tail9_na"
 echo "vx_v = $&vx_v"
 echo "tail_vsd_v = $&tail_vsd_v"
 echo "pair_vsd_out_v = $&pair_vsd_out_v"
@@ -75,7 +67,7 @@ let rr = i(vrep)/$irep
 meas dc vdsat_v when rr=0.98 cross=1
 let margin_v = $outv - vdsat_v
 echo "mirror_vds_margin_v = $&margin_v"
-* ac gm at 1 khz, code 4
+* ac gm at 1 khz, code 9
 ac lin 1 1e3 1e3
 let gm_ua_v = mag(i(vout))/mag(v(vinp)-v(vinn))*1e6
 echo "gm_ua_v = $&gm_ua_v"
@@ -94,7 +86,8 @@ let hd3_pct = a3/a1*100
 echo "out_pk_na = $&out_pk_na"
 echo "hd3_pct = $&hd3_pct"
 * tail at codes 0 and 15
-alter vg2 dc = 0
+alter vg0 dc = 0
+alter vg3 dc = 0
 op
 let tail0_na = i(vmota)*1e9
 echo "tail0_na = $&tail0_na"

@@ -22,9 +22,9 @@ set wr_singlescale
 set wr_vecnames
 
 * valid state: the operating point, which .ic does not touch
-* the operating point is where a 30 ms power-up transient leaves the channel: Newton iteration
+* the operating point is where a 60 ms power-up transient leaves the channel: Newton iteration
 * alone can land on one of the other dc solutions of the core and the bias mirror
-optran 0 0 0 20u 30m 0
+optran 0 0 0 20u 60m 0
 op
 optran 1 1 1 100n 10u 0
 let op_v1 = v(xch.v1)
