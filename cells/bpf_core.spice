@@ -28,7 +28,7 @@ xmp1 NP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 p
 xmp1b NP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp1d NP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp1c LS1_A VCPC NP1 VDD sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ three unit cascodes
-xcc1 LS1_A VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ ls1 dominant pole: 54 to 61 deg over the corners
+xcc1 LS1_A VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ ls1 dominant pole: 46 to 52 deg over the corners on the extracted core
 * output: x1 expanded from v1c
 xmoc OUT VCNC NO VSS sky130_fd_pr__nfet_01v8 w=17.5 l=5 ad=5.075 as=5.075 pd=35.58 ps=35.58   $ cascode: mo drain fixed
 xmo NO V1C VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ same as the state devices
@@ -41,12 +41,13 @@ xms2 V2C LS2_B VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58
 xmp2 NP2 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ two units
 xmp2b NP2 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp2c LS2_A VCPC NP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ two unit cascodes
-xcc2 LS2_A VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18   $ ls2 dominant pole: 50 to 58 deg over the corners
-* gate of mc1: v2c plus two diode drops at one unit
-xmp3 NP3 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ one unit: the channel's power left no room for two
-xmp3c GC1 VCPC NP3 VDD sky130_fd_pr__pfet_01v8 w=5 l=5 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ unit cascode
-xmd2a ND2 ND2 V2C V2C sky130_fd_pr__nfet_01v8 w=69 l=4 ad=20.01 as=20.01 pd=138.58 ps=138.58   $ widths set mc1 against ma2
-xmd2b GC1 GC1 ND2 ND2 sky130_fd_pr__nfet_01v8 w=69 l=4 ad=20.01 as=20.01 pd=138.58 ps=138.58
+xcc2 LS2_A VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18   $ ls2 dominant pole: 61 to 66 deg
+* gate of mc1: v2c plus two diode drops at two units
+xmp3 NP3 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ two units: at one unit the slower gc1 node added 0.3% thd
+xmp3b NP3 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xmp3c GC1 VCPC NP3 VDD sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ two unit cascodes
+xmd2a ND2 ND2 V2C V2C sky130_fd_pr__nfet_01v8 w=138 l=4 ad=40.02 as=40.02 pd=276.58 ps=276.58   $ widths set mc1 against ma2
+xmd2b GC1 GC1 ND2 ND2 sky130_fd_pr__nfet_01v8 w=138 l=4 ad=40.02 as=40.02 pd=276.58 ps=276.58
 * replica bias: vth is the quiescent v1, vb1 sits one mb1 drop above it, vb2 one mf2 drop below
 xmr0 NR0 NR0 VSS VSS sky130_fd_pr__nfet_01v8 w=10.4 l=4 ad=3.016 as=3.016 pd=21.38 ps=21.38   $ replica of mo at one unit; its width sets the output bias
 xmr1 VTH VTH NR0 NR0 sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ replica of mf1

@@ -466,7 +466,7 @@ def P(w, l, nf, d, g, s, b):
 # each replica beside the device it copies; the w=40 l=4 state devices in one row, one
 # orientation, ma1 and mb1 interdigitated in their shared p-well, mo under ma2 and mc1.
 # parallel units of the schematic are fingers of one device: xmsa is xmsa and xmsa2,
-# xmf1 is xmf1 to xmf1c, xmsp, xmp1, xmp2, xmsns and xmqs likewise
+# xmf1 is xmf1 to xmf1c, xmsp, xmp1, xmp2, xmp3, xmsns and xmqs likewise
 ROW_A = [
     ('iso', [
         [('xmr1', N(5, 20, 1, 'VTH', 'VTH', 'NR0', 'NR0'))],
@@ -479,8 +479,8 @@ ROW_A = [
         [('xma2', N(40, 4, 4, 'VDD', 'V1', 'V2', 'V2'))],
         [('xmc2', N(40, 4, 4, 'V2', 'VB2', 'V2C', 'V2C')), ('xmf2', N(80, 4, 8, 'LS2_A', 'V2', 'V2C', 'V2C'))],
         [('xmr2', N(40, 4, 4, 'VDD', 'VTH', 'VB2', 'VB2'))],
-        [('xmd2a', N(69, 4, 6, 'ND2', 'ND2', 'V2C', 'V2C'))],
-        [('xmd2b', N(69, 4, 6, 'GC1', 'GC1', 'ND2', 'ND2'))],
+        [('xmd2a', N(138, 4, 12, 'ND2', 'ND2', 'V2C', 'V2C'))],
+        [('xmd2b', N(138, 4, 12, 'GC1', 'GC1', 'ND2', 'ND2'))],
     ], [('xmp4', P(5, 20, 1, 'VB1', 'VCP', 'VDD', 'VDD'))]),
 ]
 ROW_B = [
@@ -488,8 +488,8 @@ ROW_B = [
         ('xmsp', P(10, 20, 2, 'GA1', 'VCP', 'VDD', 'VDD')),
         ('xmp1', P(15, 20, 3, 'NP1', 'VCP', 'VDD', 'VDD')),
         ('xmp1c', P(15, 5, 3, 'LS1_A', 'VCPC', 'NP1', 'VDD')),
-        ('xmp3', P(5, 20, 1, 'NP3', 'VCP', 'VDD', 'VDD')),
-        ('xmp3c', P(5, 5, 1, 'GC1', 'VCPC', 'NP3', 'VDD')),
+        ('xmp3', P(10, 20, 2, 'NP3', 'VCP', 'VDD', 'VDD')),
+        ('xmp3c', P(10, 5, 2, 'GC1', 'VCPC', 'NP3', 'VDD')),
     ]),
     ('xmi', N(25, 10, 2, 'IN', 'IN', 'VSS', 'VSS')),
     ('xmsn', N(10, 5, 1, 'IN', 'VCNC', 'NSN', 'VSS')),

@@ -1,10 +1,72 @@
 # Design notes
 
-Design failures met while building the first cut, each with its cause and the fix
-taken, block by block. Figures are from the block benches named, at tt unless a
-corner is given. Where no fix is in yet, the item stands in signoff/pending.
+Design failures met while building the channel, each with its cause and the fix taken,
+block by block, and the recorded attempts at each missed limit. Figures are from the
+benches named, at tt unless a corner is given. The second cut (this design) comes first
+in each section; the first cut's notes follow under their own heading. Where no fix is
+in yet, the item stands in signoff/pending.
+
+## Attempts at missed limits
+
+**Noise (at most 12 uV rms).** The first cut measured 104 uV at tt (noise), most of it
+from bias generation: the core's one-unit pfet line, the VCN diode, the replica
+branches and the reference.
+
+1. Core pfet sources moved from the local one-unit line to the filtered VCP units, and
+   the nominal gain code raised from 4 to 9 (tail 100 nA, gm 1.18 uA/V). With noiseless
+   stand-in lines the core gave 39.7 uV (scratch run of the noise bench, tt).
+2. The V2 follower, the mc1 gate chain and the input shift raised to 20 nA with W of
+   5 um or more, the narrow replicas replaced by unit devices, the loops rebalanced by
+   the widths of xmsb, xmd2, xmr0 and xmrb: 35.7 uV on stand-in lines.
+3. The two dc replica nodes VB1 and VB2 loaded with 18 pF each (ten MIM units), and the
+   filtered bias mirror in: 30.0 uV at tt, 29.8 at ss_cold and 31.5 at ff_hot (noise).
+   After the mc1 gate chain went back to one unit for the power budget, 31.3 uV at tt.
+
+What is left is spread over many sources of 3 to 9 uV each: the seven log-domain devices
+themselves (about 4 uV each), the two followers' devices and sources, the mc1 gate
+diodes, the replica stacks, the bias lines (9 uV) and the OTA (5.7 uV). A class-A core
+at 35 nA, whose output current may swing at most 60% at 10 mV, cannot carry that many
+shot-noise branches inside 12 uV and 1 uW; the plan's next step is a class-AB
+(companding) log-domain core, which is not built. Noise stays open with 29.8 to 31.5 uV
+as its best figure.
+
+**Start-up (every state within 5 ms).** The first cut reached no state within 5 ms.
+
+1. Second cut, with the channel released by uic: every state took the same 7 ms,
+   because the bias mirror's inner nodes, which the bench did not list, started at
+   0 V. The runs now start from the dc solution with the listed nodes held.
+2. Second cut as it stands: the core's output is within 2% after 2.5 to 4.7 ms from
+   states 1 to 8 and from the two states past the elimination threshold at every
+   corner. States 9, 10 and the ramp wait for the bias lines (7 to 8.7 ms), and IENV is
+   the last everywhere (6.6 to 10 ms): the rectifier's zero is a linear servo near
+   110 to 200 Hz, whose time constant of about 1 ms must follow the core's own settling
+   tail to within 0.1 nA, and the low-pass falls from VDD at nUT per time constant.
+3. Two more rounds of the bias mirror's bypasses (current-limited pull devices, the
+   pseudo-resistor gate riding on the line) brought VCN and VCP from a rail to 1 to
+   2.5 ms at tt, but left 3.7 to 5.8 ms after the ramp, states that did not settle in
+   6 ms at ss_cold and ff_hot, and 27 nA of own current at ff_hot; they were not kept.
+
+Start-up stays open; its figures are in the README.
 
 ## Channel
+
+**The operating point landed on other dc solutions.** The core (its false state) and
+the bias mirror (its bypass comparators) have more than one dc solution, and Newton
+iteration found a dead bias state in some decks and mismatch samples (IREF pin at
+0.03 V, VCP at 0.07 V). Nodesets near the valid state helped but did not cure it. The
+channel benches now take their operating point from a 30 ms power-up transient
+(`optran`), which lands where the chip would; the start-up bench uses 60 ms, so that
+its reference state includes the rectifier's settled zero.
+
+**The start-up runs started the bench's microphone filter at 0 V.** The off-chip 180 Hz
+RC is the system's, not the channel's; left at 0 V it gave the OTA a 0.5 V step that
+decayed over 4 ms and held every state invalid. The runs now set it to its dc value.
+
+**The state-space bench took 11 minutes a corner** with the real bias mirror, whose 230
+devices were solved at each of the grid's 7,400 points. It now uses bench lines (the
+reference's PTAT current into unit diodes) and a 50 mV grid.
+
+### First cut
 
 **The channel's operating point did not converge.** Every gmin and source step failed,
 and the fallback transient operating point came back with the bias lines near 0 V.
@@ -51,6 +113,26 @@ shorter vector, so the start-up states went out of step. The state codes are now
 
 ## bias_mirror
 
+**A pseudo-resistor whose gate follows its diode node conducts exponentially when the
+line is far below that node**, so IREF drained into the line, the pin collapsed to
+0.24 V and the bypasses, fed from the pin, starved. VCN then rose at only IREF/C.
+Open in the kept design (round one): VCN settles in 3.4 to 4.0 ms and VCP not within
+6 ms from VSS and after the ramp (bias_mirror_start). The later rounds tied the gate to
+the line and made the bypasses current-limited (see the attempts above).
+
+**A flipped voltage follower for VCNC settled in a diode state drawing 55 nA**, since
+its output (0.6 V) sat above the feedback device's VGS. A plain follower with a sink and
+a pull-down bypass against a replica is used.
+
+**The bypass's ten-times output mirror multiplied its pfet mirror's leakage** into 64 pA
+on VCN at ff_hot, a 3.9% unit error. A reference-current bleed on the mirror's nfet
+diode cut it to 0.1%.
+
+**The conversion diode cascoded from the filtered VCPC dragged VCP down** while VCPC
+was high. Its cascode gate is on the unfiltered IIN diode node.
+
+### First cut
+
 **Narrow current copies gave 2 to 3.5 times their share** (a pfet of W = 1.25 at VCP),
 through the kit's narrow-width effect. Every copy is now W = 5 (or 3.55) with L = 20
 segments in series.
@@ -82,6 +164,14 @@ because of the core and the rectifier.
 
 ## ota_front
 
+**The strong-inversion mirror went into triode at ff_hot's 10 mV trough**, where the
+core's input sits at 0.334 V: its gate was at 0.86 V on ten W = 1 segments. The mirror
+is three W = 3, L = 20 devices a side in moderate inversion, gate at 0.58 to 0.64 V; at
+the trough its top device has 0.30 V across a 0.08 V saturation voltage (a channel
+transient at ff_hot).
+
+### First cut
+
 **A W = 40, L = 4 pair gave gm 0.47 uA/V and VSG 0.92 V at 25 nA**, from the long pfet's
 slope factor of about 2.0 and its body effect. The pair is W = 100, L = 1 (n about 1.5)
 with its n-well on the tail. gm is 0.63 uA/V at a 50 nA tail, 12% under the plan's
@@ -92,6 +182,48 @@ difference between the pair's drain voltages through drain-voltage sensitivity a
 L = 1. A W = 200, L = 0.5 pair gave 0.673 uA/V but 1.26 nA of offset, and was not kept.
 
 ## bpf_core
+
+**The followers lost their phase margin on the unit cascodes** (28 to 35 deg with the
+VCPC cascodes in place of the self-cascodes). LS1 and LS2 carry 24 um and 18 um MIM
+capacitors: 50 to 61 deg over the corners. 30 and 22 um gave 60 to 77 deg but raised
+THD to 0.8%.
+
+**Rebalancing after a resize.** Each of the core's four translinear loops (the output
+bias, ma1's input share, mb1's dc term and mc1 against ma2) shifts when one of its
+devices changes density; a wider V2 follower alone put the output at 29 nA. The loops
+were rebalanced by the widths of xmr0, xmsb, xmrb and xmd2 at tt, and every replica is
+now made of the same unit devices as the device it copies.
+
+**A MIM capacitor of 100 um a side broke the kit's capm.6 rule** (width under 40 um).
+The replica filters are ten 30 um units each.
+
+**The old rectifier's input took the core's output current.** Its class-AB node had so
+high an impedance near the crossover that the cascode's output conductance carried a
+third of the signal: the channel's gain was 0.66 of the core's. The class-A input of the
+new rectifier restores it (peak gain 1.19 uA/V at tt on 1.18 uA/V of OTA gm).
+
+**The p-well junctions cannot be in the drawn leaf** (Magic extracts no p-well to deep
+n-well diode). The state nodes' junctions, at their drawn sizes (V1 535 um2, V2 255 um2),
+are in the channel top. Magic does extract the wells' capacitance to VDD, so that part is
+counted twice (about 0.1 pF on 144 pF). The other wells' leakage (IN, NSA, V1C, V2C,
+ND2, NR0, VTH, VB2) is not modelled; those are low-impedance nodes fed by tens of nA.
+
+### Layout
+
+**The via stack drew nothing going down from metal4 or metal5 to metal2**, so every
+capacitor floated and LVS saw 40 nets against 31. The stack orders its layers.
+
+**Same-net metal2 drops 0.1 um apart broke m2.2.** The channel's stub placement keeps
+its clearance whatever the net.
+
+**A filter-column strap started below the top unit's via4 cuts (m5.3), and the
+right-hand ring corner dummies were 0.5 um too wide**, which put their ties' via3
+outside the VSS sheet. Both fixed.
+
+**Magic counts metal4 over a MIM unit as coupling to metal3** (84 aF/um2, 4% a unit).
+Small metal4 pads and one strap a net a column keep it down.
+
+### First cut
 
 **The operating point found a false 34 uA state.** The well-junction diodes were given
 their area in um2, but the kit's diode subcircuit does not take the scale option. Area
@@ -164,7 +296,35 @@ runs. Reverted; ope is unchanged.
 times the core's gain and the same operating point as good samples (tt samples 26
 and 30, ff_hot 13 and 23 of the bpf_ac run). Its source is not found (open).
 
+## ope
+
+**A DC sweep hid the comparator's hysteresis**: both sweep directions tripped at the
+same point, since the solver jumps between branches. A slow transient ramp of V1 shows
+the 20 mV band (trip 69 to 77 mV under VTH, release at 49 mV over the corners).
+
 ## fwr
+
+**The servo sensing the half-wave outputs had no gain at idle**: both halves are
+off there, and its path ran through picoampere mirrors with poles at a few hertz. The
+servo balances a ninth, linear copy cell (class A).
+
+**A replica built with eighth-density stacked cascodes was 70 pA off at ff_hot** (28 pA
+idle). The ninth cell is identical to the other eight.
+
+**Copies at 0.18 V under VCPC carried 13 pA of error** from the saturation knee. A local
+cascode gate (IN shifted down by a follower) gives them 0.35 V.
+
+**Large common-gate devices at the split node lost 55% at 4 kHz.** Single W = 1, L = 12
+devices are used; 0.5 nA tones at 4 kHz still rectify at 0.77 to 0.81 of ideal
+(fwr_tran), listed.
+
+**Servo windup from the rails took more than 12 ms.** Clamps and two switches that drive
+the servo node back when one side of its pair starves bring it to 6 to 7.5 ms.
+
+**Trapezoidal ringing gave 80 to 240 pA of error on picoampere ammeters** in long runs;
+the rectifier's benches integrate with gear.
+
+### First cut
 
 **The 1 kHz tone lost 20 to 60% in the rectifier.** The zero servo was too fast: a
 full-current trim device into 20 pF put its corner near 2 kHz. A fixed pfet now carries
@@ -217,6 +377,19 @@ at VDD - 1.0 V, 0.62 V at ss_cold, so no IN fits both. Not fixed: 140 pA tones s
 rectify at 0.44 to 0.72 of the ideal mean.
 
 ## lpf_smooth
+
+**A differential-pair integrator shifts the mean of a full-wave input by -1.5 dB.** The
+low-pass is an exact log-domain integrator with cascodes that give the translinear
+devices equal drain voltages (gain 1.0 instead of 1.2 to 1.9).
+
+**The state node falls from VDD at only nUT per time constant**, so the low-pass needs
+4.9 to more than 10 ms from VDD (lpf_ac); a helper that stays off over the whole signal
+range cannot speed it. Open (start-up).
+
+**Its output floor is 3 to 5.5 pA**: at idle the state node sits where its own sink runs
+out of headroom. Idle IENV is 3.9 to 6.6 pA against 3 (chan), listed.
+
+### First cut
 
 **Recovery from VC = VDD took 6.4 to 8.4 ms**, since only the 1 nA tail discharged the
 capacitor node. Two stacked nfet diodes now clamp VC (off at the working VC).
