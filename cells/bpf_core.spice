@@ -28,7 +28,7 @@ xmp1 NP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 p
 xmp1b NP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp1d NP1 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp1c LS1_A VCPC NP1 VDD sky130_fd_pr__pfet_01v8 w=15 l=5 ad=4.35 as=4.35 pd=30.58 ps=30.58   $ three unit cascodes
-xcc1 LS1_A VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ ls1 dominant pole: 46 to 52 deg over the corners on the extracted core
+xcc1 LS1_A VSS sky130_fd_pr__cap_mim_m3_1 w=24 l=24   $ ls1 dominant pole: 53 to 58 deg over the corners on the extracted core
 * output: x1 expanded from v1c
 xmoc OUT VCNC NO VSS sky130_fd_pr__nfet_01v8 w=17.5 l=5 ad=5.075 as=5.075 pd=35.58 ps=35.58   $ cascode: mo drain fixed
 xmo NO V1C VSS VSS sky130_fd_pr__nfet_01v8 w=40 l=4 ad=11.6 as=11.6 pd=80.58 ps=80.58   $ same as the state devices
@@ -41,7 +41,7 @@ xms2 V2C LS2_B VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58
 xmp2 NP2 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ two units
 xmp2b NP2 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xmp2c LS2_A VCPC NP2 VDD sky130_fd_pr__pfet_01v8 w=10 l=5 ad=2.9 as=2.9 pd=20.58 ps=20.58   $ two unit cascodes
-xcc2 LS2_A VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18   $ ls2 dominant pole: 61 to 66 deg
+xcc2 LS2_A VSS sky130_fd_pr__cap_mim_m3_1 w=18 l=18   $ ls2 dominant pole: 57 to 63 deg
 * gate of mc1: v2c plus two diode drops at two units
 xmp3 NP3 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ two units: at one unit the slower gc1 node added 0.3% thd
 xmp3b NP3 VCP VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
