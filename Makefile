@@ -13,6 +13,7 @@ layout:
 	$(PYTHON) layout/bpf_core.py
 
 signoff: layout
+	signoff run signoff/bpf_core.toml
 	signoff run $(CONFIG)
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
