@@ -119,6 +119,23 @@ def between(lo, hi, cols):
     return [(snap(s), snap(e)) for s, e in spans if e - s >= 0]
 
 
+def sd_strips(c, X, Y, nf, l, wf):
+    # the source and drain strips between fingers: drains up to the bus above, sources down
+    drains, sources = [], []
+    for j in range(nf + 1):
+        cx = j * (SD + l)
+        c.cuts('licon', X(cx + 0.165), Y(0.1), X(cx + 0.335), Y(wf - 0.1), 0.17, 0.17)
+        c.box('li', X(cx + 0.085), Y(0.02), X(cx + 0.415), Y(wf - 0.02))
+        c.cuts('mcon', X(cx + 0.165), Y(0.1), X(cx + 0.335), Y(wf - 0.1), 0.17, 0.19)
+        if j % 2:
+            c.box('m1', X(cx + 0.085), Y(0.02), X(cx + 0.415), Y(wf + 1.0))
+            drains.append(X(cx))
+        else:
+            c.box('m1', X(cx + 0.085), Y(-1.1), X(cx + 0.415), Y(wf - 0.02))
+            sources.append(X(cx))
+    return drains, sources
+
+
 def mos(c, x0, y0, w, l, nf, nets, pol='n', body_is_source=True):
     # diff's lower left at x0, y0; gate bar above, drain bus above it, source bus below the
     # body tap, body pad right of the tap. nets: drain, gate, source, body
@@ -137,19 +154,10 @@ def mos(c, x0, y0, w, l, nf, nets, pol='n', body_is_source=True):
     c.box('poly', X(SD), Y(wf + 0.3), X(wt - SD), Y(wf + 0.75))
     c.box('npc', X(SD), Y(wf + 0.34), X(wt - SD), Y(wf + 0.71))
     c.box('li', X(-0.9), Y(wf + 0.36), X(wt - SD), Y(wf + 0.69))
-    drains = []
-    for j in range(nf + 1):
-        cx = j * (SD + l)
-        c.cuts('licon', X(cx + 0.165), Y(0.1), X(cx + 0.335), Y(wf - 0.1), 0.17, 0.17)
-        c.box('li', X(cx + 0.085), Y(0.02), X(cx + 0.415), Y(wf - 0.02))
-        c.cuts('mcon', X(cx + 0.165), Y(0.1), X(cx + 0.335), Y(wf - 0.1), 0.17, 0.19)
-        if j % 2:
-            c.box('m1', X(cx + 0.085), Y(0.02), X(cx + 0.415), Y(wf + 1.0))
-            drains.append(X(cx))
-        else:
-            c.box('m1', X(cx + 0.085), Y(-1.1), X(cx + 0.415), Y(wf - 0.02))
-            if body_is_source:
-                c.box('mcon', X(cx + 0.165), Y(-0.69), X(cx + 0.335), Y(-0.52))
+    drains, sources = sd_strips(c, X, Y, nf, l, wf)
+    if body_is_source:
+        for x in sources:
+            c.box('mcon', x + 0.165, Y(-0.69), x + 0.335, Y(-0.52))
     c.box('m1', X(0), Y(wf + 1.0), X(wt), Y(wf + 1.4))
     c.box('m1', X(0), Y(-1.5), X(wt), Y(-1.1))
     c.box('tap', X(0), Y(-0.81), X(wt), Y(-0.4))
@@ -193,18 +201,7 @@ def strip(c, x0, y0, wf, l, order, nets):
     c.box('npc', X(SD), Y(-0.71), X(wt - SD), Y(-0.34))
     c.box('li', X(-0.9), Y(wf + 0.36), X(wt - SD), Y(wf + 0.69))
     c.box('li', X(SD), Y(-0.69), X(wt + 0.9), Y(-0.36))
-    drains, sources = [], []
-    for j in range(nf + 1):
-        cx = j * (SD + l)
-        c.cuts('licon', X(cx + 0.165), Y(0.1), X(cx + 0.335), Y(wf - 0.1), 0.17, 0.17)
-        c.box('li', X(cx + 0.085), Y(0.02), X(cx + 0.415), Y(wf - 0.02))
-        c.cuts('mcon', X(cx + 0.165), Y(0.1), X(cx + 0.335), Y(wf - 0.1), 0.17, 0.19)
-        if j % 2:
-            c.box('m1', X(cx + 0.085), Y(0.02), X(cx + 0.415), Y(wf + 1.0))
-            drains.append(X(cx))
-        else:
-            c.box('m1', X(cx + 0.085), Y(-1.1), X(cx + 0.415), Y(wf - 0.02))
-            sources.append(X(cx))
+    drains, sources = sd_strips(c, X, Y, nf, l, wf)
     c.box('m1', X(0), Y(wf + 1.0), X(wt), Y(wf + 1.4))
     # source bus over the body tap
     c.box('m1', X(0), Y(-2.3), X(wt), Y(-1.1))

@@ -48,6 +48,29 @@ as its best figure.
 
 Start-up stays open; its figures are in the README.
 
+## Crossings
+
+Each block's shortest bench ran once, outside CI, at the crossings that the ranges
+allow: A is ss at 1.62 V and 70 C (cap high), B ff at 1.62 V and 70 C (cap low), C ss at
+1.62 V and 0 C with cap low, D ff at 1.98 V and 70 C with cap high (A and B by
+`signoff sim --corner ss_cold --at temp=70` and `--corner ff_hot --at vdd=1.62`, C and D
+by the ss_cold and ff_hot decks with the passives' corner swapped in their headers).
+No block stopped working: every core device stays saturated (bpf_core_dc), the OTA's
+mirror keeps 0.31 to 0.40 V of margin (ota_front_dc), the bias units stay within 0.7%
+(bias_mirror_dc). The channel's band-pass without mismatch (bpf_ac, thd):
+
+| crossing | f0 | Q | THD |
+|---|---|---|---|
+| A | 910 Hz | 1.45 | 0.61% |
+| B | 1148 Hz | 1.50 | 0.53% |
+| C | 1128 Hz | 1.47 | 0.37% |
+| D | 928 Hz | 1.51 | 0.71% |
+
+The block benches' own misses repeat there: idle IENV 3.9 to 6.6 pA, the rectifier's
+zero 6.3 to 8.3 ms from a rail, the low-pass 5.8 to 7.8 ms from VDD (fwr_tran, lpf_ac).
+The block bench bpf_core_ac feeds the core fixed, not PTAT, currents, so its centre
+frequency at the crossings (778 to 1211 Hz) is not the channel's.
+
 ## Channel
 
 **The operating point landed on other dc solutions.** The core (its false state) and
