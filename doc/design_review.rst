@@ -7,8 +7,8 @@ second reading of the plan, C1 to C3) and once on the revised plan (R21 to R26).
 row gives the failing case that was shown, its severity, what the design does about it
 and the run that answers it. Severity is high where a row of the specification fails,
 medium where a row passes only by chance or a check is blind, and low where a margin or
-a figure of the documents is wrong. Figures are from the runs named in the last column;
-RESULTS marks what the run of the present design gave (see the README for the run).
+a figure of the documents is wrong. Figures in the last column are from the `.ci/run` of
+2026-12-22 named in the README, unless a block bench or a run outside CI is named.
 
 .. list-table::
    :header-rows: 1
@@ -32,7 +32,7 @@ RESULTS marks what the run of the present design gave (see the README for the ru
      - high
      - Noise is read through an ammeter on the core output and a CCVS in the bench; each
        block's share is printed.
-     - noise at every corner. RESULTS
+     - noise at every corner: 29.9, 29.9 and 31.2 uV at tt, ss_cold and ff_hot against 12; open.
    * - R3
      - The bias diode's and the reference's noise reach the signal through the 3.5:1 input
        current copy.
@@ -44,13 +44,13 @@ RESULTS marks what the run of the present design gave (see the README for the ru
      - Noise budgeted at 27 C only; at 70 C shot noise is 7% higher.
      - medium
      - Noise is run at ff_hot and ss_cold as well.
-     - noise at ff_hot. RESULTS
+     - noise at ff_hot: 31.2 uV, the worst corner; open with R2.
    * - R5
      - A slow low-pass and a fixed 50 pA IENV band need 5.7 to 8.6 ms from a rail.
      - high
      - Low-pass near 400 Hz with a rail clamp; the IENV band is 1% of the same run's
        10 mV envelope (R20).
-     - startup at every corner; lpf_ac. RESULTS
+     - startup at every corner: IENV last, 5.0 to 10 ms; lpf_ac: corner 336 to 554 Hz, 4.9 to 7.8 ms from VDD; open.
    * - R6
      - A folded input would put the OTA output at 0.1 to 0.2 V and starve its mirror.
      - medium
@@ -60,17 +60,17 @@ RESULTS marks what the run of the present design gave (see the README for the ru
      - The f0 error terms add to 26.5%; cap low at ff_hot reaches 1284 Hz.
      - high
      - f0 designed near 975 Hz at tt with the wiring counted; 80 units of 30 um a side.
-     - bpf_ac, 30 samples a corner, on the extracted core. RESULTS
+     - bpf_ac, 30 samples a corner, on the extracted core: 846 to 1194 Hz; met.
    * - R8
      - A phase margin cannot be taken inside a leaf, nor inside its extraction.
      - high
      - Every linear local loop crosses a port pair joined in the top.
-     - stab at every corner. RESULTS
+     - stab at every corner: LS1, LS2 and ZERO at 53 to 87 deg; met.
    * - R9
      - 10 pA of idle IENV on a 54 pA mean at 0.1 mV gives +1.3 dB of envelope error.
      - medium
      - Idle IENV at most 3 pA at every corner, leakage included.
-     - chan (idle_pa); fwr_tran. RESULTS
+     - chan (idle_pa): 4.2 to 6.7 pA against 3, the low-pass output floor; listed.
    * - R10
      - With small off-band tones a dead rectifier gives E near zero and an infinite
        selectivity.
@@ -89,7 +89,7 @@ RESULTS marks what the run of the present design gave (see the README for the ru
      - THD budgeted at 27 C; at 0 C the PTAT currents fall 9% while gm holds.
      - medium
      - THD run at ss_cold first (R25).
-     - thd at ss_cold. RESULTS
+     - thd at ss_cold: 0.57% (0.63 at tt, 0.64 at ff_hot); met.
    * - R13
      - Bias generators, not the signal path, made most of the first cut's 104 uV: the core's
        own one-unit pfet line, the VCN diode, the replica branches and the reference.
@@ -97,13 +97,13 @@ RESULTS marks what the run of the present design gave (see the README for the ru
      - One filtered nfet master line and a filtered pfet line made from it, with bypasses
        from the rails; every core current from units of those lines; the replica nodes
        held by 18 pF each.
-     - noise shares at every corner. RESULTS
+     - noise shares at every corner: the bias mirror 8.6 to 9.1 uV (from 41.5); the core 28 to 29 uV; noise open.
    * - R14
      - gm of 0.57 uA/V on a 35 nA core modulates it by 23% at 10 mV, so the core's noise
        is referred through a small gain.
      - high
      - Nominal gain code 9 (tail 100 nA) in every bench but power, which runs code 15.
-     - noise; thd at ss_cold; power. RESULTS
+     - noise (29.9 uV at tt, from 104); thd at ss_cold 0.57%; power at code 15 0.976 uW; met except noise.
    * - R15
      - Followers and replicas of W*L 10 to 20 um2 and W under 2 um sit in the signal path.
      - medium
@@ -116,13 +116,13 @@ RESULTS marks what the run of the present design gave (see the README for the ru
      - high
      - Damping is a unit sink (2.5 units); the replicas are unit devices beside the devices
        they copy; Q's spread is printed.
-     - bpf_ac, 30 samples a corner. RESULTS
+     - bpf_ac, 30 samples a corner: Q 1.40 to 1.56 (1.4 +-20%); met.
    * - R17
      - The class-AB rectifier input jumps at each zero crossing (odd harmonics of 0.06 nA),
        and its zero servo has -30 to -55 deg and settles last.
      - high
      - Class-A held input, half-wave split after a mirror; see fwr.
-     - thd; stab; startup. RESULTS
+     - thd 0.57 to 0.64%; stab ZERO 86 to 87 deg; startup: the zero still settles last (open).
    * - R18
      - The elimination loop at its trip point has no phase margin.
      - medium
@@ -134,21 +134,21 @@ RESULTS marks what the run of the present design gave (see the README for the ru
      - high
      - chan.fw_db: the envelope at 1 kHz against the mean of abs(i - mean(i)) of the core's
        own output, a project row within 1 dB; the fault that ties off one half.
-     - chan at every corner; planted fault fwr_half_tied_off. RESULTS
+     - chan.fw_db 0.32 to 0.45 dB at every corner; the planted fault fwr_half_tied_off fails it.
    * - R20 (C1)
      - Nodes released from VDD need 6.8 ms at 0.2 V/ms and the low-pass 15 ms; the IENV
        band was a fixed 90 pA.
      - high
      - Every state node has a device that is off near its valid value and pulls it off
        either rail; the IENV band is 1% of the same run's 10 mV envelope.
-     - startup at every corner. RESULTS
+     - startup: the core's output within 2% after 2.4 to 4.5 ms from states 1 to 8 at every corner; IENV and the bias lines still late; open.
    * - R21 (C2)
      - A line filter below 260 Hz cannot settle to 0.77 mV in 1 ms, and a bypass fed by
        IREF slews too slowly.
      - high
      - Bypasses fed from the rails that let go near 10 mV; the line's tail runs in
        parallel with the core's ringing.
-     - bias_mirror_start; startup states 9, 10 and the ramp. RESULTS
+     - bias_mirror_start: VCN 3.4 to 4.0 ms, VCP not within 6 ms from VSS; startup states 9, 10 and the ramp 6.8 to 8.6 ms; open.
    * - R22
      - A stable linear corrector parks V1 at its threshold wherever the core's drift there
        points to the false state.
@@ -156,7 +156,7 @@ RESULTS marks what the run of the present design gave (see the README for the ru
      - Comparator with about 20 mV of hysteresis, trip near VTH - 70 mV, below the 10 mV
        tone's 23 to 31 mV dip; one equilibrium with ope in; start-ups just past the trip
        and inside the hysteresis band.
-     - statespace.n_equilibria at every corner; startup states trip and band. RESULTS
+     - statespace.n_equilibria = 1 at every corner (2 without ope, and with the planted pull-down fault); startup states trip and band: the core valid after 2.1 to 2.5 ms; the 10 mV tone dips V1 23 to 31 mV under VTH, short of the trip.
    * - R23
      - IIN's pfet line was unfiltered: 7.6 pA, 5.9 uV.
      - medium
@@ -167,12 +167,12 @@ RESULTS marks what the run of the present design gave (see the README for the ru
        1%.
      - medium
      - Start-up runs ss_cold first; one run with the mismatch seed of the highest Q.
-     - startup at ss_cold; the worst-Q seed run. RESULTS
+     - startup at ss_cold: the core valid after 3.1 to 4.5 ms from states 1 to 8; the worst-Q seed run (ff_hot, sample 30, Q 1.56): WORSTQ.
    * - R25
      - The core's THD target sat at tt's modulation; at 0 C m is 0.61.
      - medium
      - THD is run at ss_cold first.
-     - thd at ss_cold. RESULTS
+     - thd at ss_cold: 0.57% (0.63 at tt, 0.64 at ff_hot); met.
    * - R26
      - The OTA's strong-inversion mirror goes into triode at ff_hot's 10 mV trough (input
        node 0.27 to 0.38 V).

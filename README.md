@@ -67,29 +67,55 @@ have no bench yet.
 
 | row | limit | tt (1.8 V, 27 C) | ss_cold (1.62 V, 0 C) | ff_hot (1.98 V, 70 C) | status |
 |---|---|---|---|---|---|
-| f0 (bpf_ac.f0_hz), extracted core | 750 to 1250 Hz | RESULT | RESULT | RESULT | RESULT |
-| q (bpf_ac.q), extracted core | 1.12 to 1.68 | RESULT | RESULT | RESULT | RESULT |
-| noise (noise.vn_uvrms) | at most 12 uV | RESULT | RESULT | RESULT | missed |
-| thd (thd.thd_pct) | at most 1% | RESULT | RESULT | RESULT | RESULT |
-| startup (startup.t_valid_ms) | at most 5 ms | RESULT | RESULT | RESULT | missed |
-| startup_states (startup.n_valid) | at least 10 | RESULT | RESULT | RESULT | missed |
-| power (power.p_uw, code 15, every process at 1.8 V and 27 C) | at most 1 uW | RESULT | RESULT | RESULT | RESULT |
+| f0 (bpf_ac.f0_hz), extracted core | 750 to 1250 Hz | 951 to 1056 | 846 to 939 | 1078 to 1194 | met |
+| q (bpf_ac.q), extracted core | 1.12 to 1.68 | 1.42 to 1.55 | 1.40 to 1.54 | 1.45 to 1.56 | met |
+| noise (noise.vn_uvrms) | at most 12 uV | 29.9 | 29.9 | 31.2 | missed |
+| thd (thd.thd_pct) | at most 1% | 0.63 | 0.57 | 0.64 | met |
+| startup (startup.t_valid_ms) | at most 5 ms | 6.5 to 10 | 9.4 to 10 | 5.0 to 10 | missed |
+| startup_states (startup.n_valid) | at least 10 | 0 | 0 | 0 | missed |
+| power (power.p_uw, code 15, every process at 1.8 V and 27 C) | at most 1 uW | 0.976 | 0.972 (ss) | 0.976 (ff) | met |
 | envelope (model.env_dev_db) | at most 1 dB | no bench yet | | | open |
 | model_f0 (model.f0_err_pct) | at most 5% | no bench yet | | | open |
-| function_tt (chan.sel_db) | at least 10 dB | RESULT | | | RESULT |
-| function (chan.sel_db) | at least 10 dB | RESULT | RESULT | RESULT | RESULT |
-| stability (stab.pm_deg, three linear loops) | at least 45 deg | RESULT | RESULT | RESULT | RESULT |
-| fw_db (chan.fw_db), project row | -1 to 1 dB | RESULT | RESULT | RESULT | RESULT |
-| equilibria (statespace.n_equilibria), project row | exactly 1 | RESULT | RESULT | RESULT | RESULT |
+| function_tt (chan.sel_db) | at least 10 dB | 15.9 | | | met |
+| function (chan.sel_db) | at least 10 dB | 15.9 | 14.7 | 14.0 | met |
+| stability (stab.pm_deg, three linear loops) | at least 45 deg | 55.5 to 86.3 | 57.8 to 87.2 | 53.0 to 87.0 | met |
+| fw_db (chan.fw_db), project row | -1 to 1 dB | 0.45 | 0.36 | 0.32 | met |
+| equilibria (statespace.n_equilibria), project row | exactly 1 | 1 | 1 | 1 | met |
 | logic rows (cfg_tb, cfg_flow) | | no bench yet | | | open |
-| stretch: noise 8 uV, power 0.5 uW | | RESULT | | | missed |
+| stretch: noise 8 uV, power 0.5 uW | | 29.9 uV, 0.976 uW | | | missed |
 
-RESULT_TEXT
+The run took 34 minutes on 8 cores in a clean clone (`.ci/run`) and ended SIGNOFF OPEN,
+with every missed row in signoff/pending. The nominal gain code is 9 (tail 100 nA, OTA
+gm 1.20 uA/V at tt); the power row runs code 15 (tail 160 nA), where the channel draws
+542 nA at tt, the most of any code. At the nominal code E(1k) is 2.71 nA at 2.5 mV rms
+at tt (2.11 at ss_cold, 3.04 at ff_hot), and the idle IENV is 5.5, 4.2 and 6.7 pA.
+
+The noise bench splits the input-referred noise by block. At tt the core gives 28.0 uV,
+the bias mirror 8.6, the OTA 5.7, the rectifier 2.0 and the bench 1.0; the core's share
+is spread over its seven log-domain devices, both followers, the mc1 gate diodes and the
+replica stacks (doc/design-notes.md, attempts at noise).
+
+| loop (stab.pm_deg) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| LS1, the V1 copy follower | 55.5 deg at 60 kHz | 57.8 at 54 kHz | 53.0 at 66 kHz |
+| LS2, the V2 copy follower | 60.4 at 59 kHz | 63.2 at 54 kHz | 57.5 at 65 kHz |
+| ZERO, the rectifier's zero servo | 86.3 at 99 Hz | 87.2 at 51 Hz | 87.0 at 160 Hz |
+
+Start-up, by what holds each run out of its band (startup, per-criterion times in its
+log): the core's output current is within 2% after 2.4 to 4.5 ms from states 1 to 8 and
+from the two states past the elimination threshold at every corner, with V1 and V2 within
+5 mV by 2.3 ms. States 9, 10 and the ramp wait for the bias lines (core output valid at
+6.8 to 8.6 ms), and IENV is the last everywhere (5.0 to 10 ms): the rectifier's zero is a
+linear servo with a time constant near 1 ms that must follow the core's own settling to
+0.1 nA, and the low-pass falls from VDD slowly. At tt and ss_cold the rectifier's zero
+has not settled even 60 ms after power-up (IENV -8.8 and 35 pA there, against an idle of
+5.5 and 4.2 pA), so IENV's band is never met in those runs.
 
 The drawn core alone (`signoff run signoff/bpf_core.toml`, kind analog) is DRC clean
 in KLayout's deck and Magic's rules, LVS matched (227 devices, 15 ports), 0.245 mm^2, and
-its centre frequency on the extracted netlist is RESULT_CORE (row core_f0, 750 to
-1250 Hz). The planted layout fault (one C1 unit's top plate left open) fails its LVS.
+its centre frequency from its block bench on the extracted netlist (stand-in lines,
+fixed input currents) is 986, 962 and 981 Hz at tt, ss_cold and ff_hot (row core_f0,
+750 to 1250 Hz), from the same `.ci/run`. The planted layout fault (one C1 unit's top plate left open) fails its LVS.
 The channel's planted faults: the rectifier with one half-wave tied off fails fw_db, and
 the elimination pull-down tied off fails the equilibria row (its start-up item stays
 pending while start-up fails without it).
