@@ -167,7 +167,7 @@ a figure of the documents is wrong. Figures in the last column are from the `.ci
        1%.
      - medium
      - Start-up runs ss_cold first; one run with the mismatch seed of the highest Q.
-     - startup at ss_cold: the core valid after 3.1 to 4.5 ms from states 1 to 8; the worst-Q seed run (ff_hot, sample 30, Q 1.56): WORSTQ.
+     - startup at ss_cold: the core valid after 3.1 to 4.5 ms from states 1 to 8; the worst-Q seed run outside CI (ff_hot, mismatch sample 30, Q 1.56): the core valid after 2.1 to 2.8 ms from states 1 to 8, no later than without mismatch; IENV and the lines still late; open.
    * - R25
      - The core's THD target sat at tt's modulation; at 0 C m is 0.61.
      - medium

@@ -19,15 +19,16 @@ branches and the reference.
    5 um or more, the narrow replicas replaced by unit devices, the loops rebalanced by
    the widths of xmsb, xmd2, xmr0 and xmrb: 35.7 uV on stand-in lines.
 3. The two dc replica nodes VB1 and VB2 loaded with 18 pF each (ten MIM units), and the
-   filtered bias mirror in: 30.0 uV at tt, 29.8 at ss_cold and 31.5 at ff_hot (noise).
-   After the mc1 gate chain went back to one unit for the power budget, 31.3 uV at tt.
+   filtered bias mirror in: 29.9 uV at tt, 29.9 at ss_cold and 31.2 at ff_hot (noise, in
+   the clean-clone CI run named in the README). A try with the mc1 gate chain at one unit,
+   to save 10 nA, gave 31.3 uV and 0.3% more THD, and was undone.
 
 What is left is spread over many sources of 3 to 9 uV each: the seven log-domain devices
 themselves (about 4 uV each), the two followers' devices and sources, the mc1 gate
 diodes, the replica stacks, the bias lines (9 uV) and the OTA (5.7 uV). A class-A core
 at 35 nA, whose output current may swing at most 60% at 10 mV, cannot carry that many
 shot-noise branches inside 12 uV and 1 uW; the plan's next step is a class-AB
-(companding) log-domain core, which is not built. Noise stays open with 29.8 to 31.5 uV
+(companding) log-domain core, which is not built. Noise stays open with 29.9 to 31.2 uV
 as its best figure.
 
 **Start-up (every state within 5 ms).** The first cut reached no state within 5 ms.
@@ -45,6 +46,11 @@ as its best figure.
    pseudo-resistor gate riding on the line) brought VCN and VCP from a rail to 1 to
    2.5 ms at tt, but left 3.7 to 5.8 ms after the ramp, states that did not settle in
    6 ms at ss_cold and ff_hot, and 27 nA of own current at ff_hot; they were not kept.
+
+One run outside CI with the mismatch of the highest-Q sample (ff_hot, sample 30 of the
+CI run, Q 1.56; the startup deck with that seed): the core's output is valid after 2.1
+to 2.8 ms from states 1 to 8, no later than without mismatch, so the core's own ringing is
+not what holds start-up back.
 
 Start-up stays open; its figures are in the README.
 
