@@ -412,7 +412,7 @@ low-pass is an exact log-domain integrator with cascodes that give the transline
 devices equal drain voltages (gain 1.0 instead of 1.2 to 1.9).
 
 **The state node falls from VDD at only nUT per time constant**, so the low-pass needs
-4.9 to more than 10 ms from VDD (lpf_ac); a helper that stays off over the whole signal
+4.9 to more than 10 ms from VDD (lpf_ac); a recovery device that stays off over the whole signal
 range cannot speed it. Open (start-up).
 
 **Its output floor is 3 to 5.5 pA**: at idle the state node sits where its own sink runs
