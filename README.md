@@ -58,9 +58,9 @@ OUT_A and OUT_B.
 
 ## Results
 
-The figures come from the run `signoff run signoff/incus.toml` of 2026-12-22 on this
-repository (tables in build/signoff/incus/spec/table.md and values.csv) unless another
-run is named. bpf_core is the extracted layout in every channel bench; the other blocks
+The figures come from `.ci/run` on a clean clone of this repository on 2026-12-22, whose
+`signoff run signoff/incus.toml` leaves its tables in build/signoff/incus/spec/table.md
+and values.csv, unless another run is named. bpf_core is the extracted layout in every channel bench; the other blocks
 are schematics (estimated wire loads). f0 and q take 30 fixed-seed mismatch samples at
 each corner, so their columns give the range over the samples. The model and logic rows
 have no bench yet.
@@ -86,7 +86,7 @@ have no bench yet.
 
 The run took 34 minutes on 8 cores in a clean clone (`.ci/run`) and ended SIGNOFF OPEN,
 with every missed row in signoff/pending. The nominal gain code is 9 (tail 100 nA, OTA
-gm 1.20 uA/V at tt); the power row runs code 15 (tail 160 nA), where the channel draws
+gm 1.20 uA/V at tt by `signoff sim signoff/incus.toml ota_front_dc --corner tt`); the power row runs code 15 (tail 160 nA), where the channel draws
 542 nA at tt, the most of any code. At the nominal code E(1k) is 2.71 nA at 2.5 mV rms
 at tt (2.11 at ss_cold, 3.04 at ff_hot), and the idle IENV is 5.5, 4.2 and 6.7 pA.
 
