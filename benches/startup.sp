@@ -181,11 +181,15 @@ while k < 13
   let ok_env = abs(i(vienv) - renv) le renvband
   let ok = ok_i and ok_v1 and ok_v2 and ok_env
   let run = const.k + 1
+  let iout = i(vout)
+  let ienv = i(vienv)
   if const.k < 10
     wrdata startup_{$&run}.dat ok ok_i ok_v1 ok_v2 ok_env
+    wrdata startup_wave_{$&run}.dat iout ienv
   end
   if const.k = 10
     wrdata startup_ramp.dat ok ok_i ok_v1 ok_v2 ok_env
+    wrdata startup_wave_ramp.dat iout ienv
   end
   if const.k = 11
     wrdata startup_trip.dat ok ok_i ok_v1 ok_v2 ok_env
