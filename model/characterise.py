@@ -30,6 +30,8 @@ NOISE_CODES = (0, 9, 15)
 CORE_LEVELS = ((2e-9, 7e-3, 15e-3), (20e-9, 22e-3, 30e-3))    # amplitude, window
 FWR_AMPLITUDES = (0.0, 0.1e-9, 0.25e-9, 0.6e-9, 1.5e-9, 5e-9, 20e-9)
 FWR_STEP = 12e-3
+LPF_LEVELS = tuple(np.geomspace(10e-12, 30e-9, 12))
+LPF_STEP = 4e-3
 ENVELOPE_WINDOWS = ((0.1e-3, 10e-3, 20e-3), (1e-3, 27e-3, 35e-3), (10e-3, 42e-3, 50e-3))
 ENVELOPE_LEVELS = np.geomspace(0.1e-3, 10e-3, 41)
 
@@ -210,7 +212,8 @@ def ota_block(env):
         blocks += ["op", "let tail = i(vmota)", f'echo "tail_{code} = $&tail"']
         if code in NOISE_CODES:
             blocks += ["let hold = v(cin)", "alter vhold dc = $&hold",
-                       "dc vd -0.2 0.2 2m", "let iout = i(vhold)", f"wrdata ota_dc_{code}.dat iout",
+                       "tran 10u 16m 0 20u", "let iout = i(vhold)", "let vd_in = v(vdn)",
+                       "linearize iout vd_in", f"wrdata ota_dc_{code}.dat iout vd_in",
                        "noise v(sense) vd dec 50 100 10k 1", "setplot previous",
                        "let density = inoise_spectrum", f"wrdata ota_noise_{code}.dat density",
                        "setplot const"]
@@ -220,7 +223,7 @@ def ota_block(env):
     ranges, noise = {}, {}
     for code in NOISE_CODES:
         dc = table(env, f"ota_dc_{code}.dat")
-        ranges[code] = fit.tanh_range(measure.column(dc, "v-sweep"), measure.column(dc, "iout"),
+        ranges[code] = fit.tanh_range(measure.column(dc, "vd_in"), measure.column(dc, "iout"),
                                       values[f"tail_{code}"])
         density = table(env, f"ota_noise_{code}.dat")
         noise[code] = list(zip(measure.column(density, "frequency"), measure.column(density, "density")))
@@ -257,13 +260,21 @@ def fwr_block(env):
 
 
 def lpf_block(env):
-    write_deck(env, "lpf", "model/decks/lpf.sp")
+    points = []
+    for index, level in enumerate(LPF_LEVELS):
+        points += [f"{index * LPF_STEP:.6g}", f"{level:.4g}", f"{(index + 1) * LPF_STEP - 1e-6:.6g}", f"{level:.4g}"]
+    write_deck(env, "lpf", "model/decks/lpf.sp",
+               {"STEPS": " ".join(points), "STOP": f"{len(LPF_LEVELS) * LPF_STEP:.6g}"})
     run(env, "lpf")
     ac = table(env, "lpf_ac.dat")
-    dc = table(env, "lpf_dc.dat")
-    x, y = measure.column(dc, "i-sweep"), measure.column(dc, "ienv")
-    picks = np.unique(np.searchsorted(x, np.geomspace(x[0], x[-1], 120)).clip(0, len(x) - 1))
-    gain, exponent, offset = fit.power_law(x[picks], y[picks])
+    steps = table(env, "lpf_steps.dat")
+    t = measure.column(steps, "time")
+    inputs, outputs = [], []
+    for index in range(len(LPF_LEVELS)):
+        start, stop = (index + 1) * LPF_STEP - 1.5e-3, (index + 1) * LPF_STEP - 0.1e-3
+        inputs.append(float(np.mean(measure.window(t, measure.column(steps, "iin"), start, stop)[1])))
+        outputs.append(float(np.mean(measure.window(t, measure.column(steps, "ienv"), start, stop)[1])))
+    gain, exponent, offset = fit.power_law(inputs, outputs)
     f_c = fit.corner_frequency(measure.column(ac, "frequency"), measure.column(ac, "gain"))
     return dict(gain=gain, exponent=exponent, offset=offset, f_c=f_c)
 
@@ -364,7 +375,10 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
     for name, value in said.items():
-        print(f"{name} = {value:.6g}")
+        if math.isfinite(value):
+            print(f"{name} = {value:.6g}")
+        else:
+            print(f"{name} is not finite: {value}")
     return 0
 
 

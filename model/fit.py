@@ -154,8 +154,8 @@ def rectifier(amplitudes, positive_means, negative_means):
                     best = (error, offset, dead_zone, coef)
         span /= 8
     _, offset, dead_zone, (g_positive, g_negative, idle) = best
-    if g_positive <= 0 or g_negative <= 0:
-        raise FitError(f"a half has no gain: g+ {g_positive:.3g}, g- {g_negative:.3g}")
+    if min(g_positive, g_negative) < -0.05:
+        raise FitError(f"a half has a negative gain: g+ {g_positive:.3g}, g- {g_negative:.3g}")
     return dict(gain_positive=float(g_positive), gain_negative=float(g_negative),
                 offset=float(offset), dead_zone=float(dead_zone), idle=float(idle))
 

@@ -39,6 +39,18 @@ class Ota:
     def tail(self, code):
         return (code + 1) * self.tail_unit
 
+    def noise(self, code):
+        """[(f, V/rtHz at v_d)] at a code; between the simulated codes the power goes
+        linearly with 1 / I_tail, as the pair's shot noise referred to its input does."""
+        known = sorted(int(c) for c in self.noise_density)
+        if code in known:
+            return np.array(self.noise_density[code])
+        low = max(c for c in known if c < code)
+        high = min(c for c in known if c > code)
+        weight = (1 / (code + 1) - 1 / (high + 1)) / (1 / (low + 1) - 1 / (high + 1))
+        below, above = np.array(self.noise_density[low]), np.array(self.noise_density[high])
+        return np.column_stack([below[:, 0], np.sqrt(weight * below[:, 1] ** 2 + (1 - weight) * above[:, 1] ** 2)])
+
     def gm(self, code):
         return self.tail(code) / self.v_lin
 
@@ -154,7 +166,7 @@ class Channel:
     def input_noise(self, code=None):
         """Input-referred density at the microphone, [(f, V/rtHz)]: ota and core in power."""
         code = self.code if code is None else code
-        ota = np.array(self.ota.noise_density[code])
+        ota = self.ota.noise(code)
         core = np.array(self.core_noise)
         f = ota[:, 0]
         core_at = np.exp(np.interp(np.log(f), np.log(core[:, 0]), np.log(core[:, 1])))
@@ -170,3 +182,11 @@ class Channel:
 
     def parameters(self):
         return asdict(self)
+
+    @classmethod
+    def from_parameters(cls, values):
+        ota = dict(values["ota"])
+        ota["noise_density"] = {int(code): density for code, density in ota["noise_density"].items()}
+        return cls(ota=Ota(**ota), bandpass=Bandpass(**values["bandpass"]),
+                   rectifier=Rectifier(**values["rectifier"]), lowpass=Lowpass(**values["lowpass"]),
+                   code=values["code"], core_noise=values["core_noise"], envelope_noise=values["envelope_noise"])

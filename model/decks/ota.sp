@@ -7,8 +7,9 @@ vdd vdd 0 {vdd}
 xref vdd iref ptat_ref
 xbias vdd 0 iref vcn vcnc vcp vcpc iin bias_mirror
 
-* differential drive about the microphone's 0.5 v
-vd vdn 0 dc 0 ac 1
+* differential drive about the microphone's 0.5 v; a slow ramp stands in for a dc sweep, which
+* crawls through gmin stepping in this circuit
+vd vdn 0 dc 0 ac 1 pwl(0 0 1m 0 5m 0.2 13m -0.2 16m 0)
 vcm cm 0 {vcm}
 ep vinp cm vdn 0 0.5
 en cm vinn vdn 0 0.5

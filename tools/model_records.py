@@ -1,0 +1,117 @@
+#!/usr/bin/env python3
+"""Long records from the fitted channel model: the envelope from 0.01 to 30 mV rms, and f0
+and input noise over every gain code, at each corner; the envelope plot of the datasheet.
+
+Usage: model_records.py RUN_FOLDER PLOT RECORD, where RUN_FOLDER holds one folder per
+corner (tt, ss_cold, ff_hot), each with the model.json that model/characterise.py wrote.
+"""
+
+import json
+import math
+import os
+import sys
+
+import numpy as np
+
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
+sys.path.insert(0, os.path.join(ROOT, "model"))
+
+from incus_model import Channel  # noqa: E402
+
+CORNERS = ("tt", "ss_cold", "ff_hot")
+LEVELS = np.geomspace(0.01e-3, 30e-3, 73)
+
+
+class RecordError(Exception):
+    pass
+
+
+def load(folder, corner):
+    path = os.path.join(folder, corner, "model.json")
+    if not os.path.isfile(path):
+        raise RecordError(f"no model at {path}")
+    try:
+        with open(path) as handle:
+            record = json.load(handle)
+        return record, Channel.from_parameters(record["model"])
+    except (ValueError, KeyError, TypeError) as error:
+        raise RecordError(f"{path}: {error}")
+
+
+def deviation_db(channel, levels):
+    k = channel.envelope(1e-3) / 1e-3
+    return np.array([20 * math.log10(channel.envelope(v) / (k * v)) for v in levels])
+
+
+def within(levels, deviation, limit=1.0):
+    """Widest run of levels around 1 mV whose deviation stays inside +-limit."""
+    centre = int(np.argmin(np.abs(levels - 1e-3)))
+    low = high = centre
+    while low > 0 and abs(deviation[low - 1]) <= limit:
+        low -= 1
+    while high < len(levels) - 1 and abs(deviation[high + 1]) <= limit:
+        high += 1
+    return levels[low], levels[high]
+
+
+def plot(record, channel, path):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    envelope = np.array([channel.envelope(v) for v in LEVELS])
+    k = channel.envelope(1e-3) / 1e-3
+    axis.loglog(LEVELS * 1e3, envelope * 1e9, label="model")
+    axis.fill_between(LEVELS * 1e3, k * LEVELS * 1e9 * 10 ** (-1 / 20), k * LEVELS * 1e9 * 10 ** (1 / 20),
+                      color="0.85", label="k v +-1 dB (k at 1 mV)")
+    points = np.array(record["chan_envelope"])
+    axis.loglog(points[:, 0] * 1e3, points[:, 1] * 1e9, "o", label="transistors (channel transient)")
+    axis.axvspan(0.1, 10, color="tab:green", alpha=0.06)
+    axis.set_xlabel("input at 1 kHz (mV rms)")
+    axis.set_ylabel("mean IENV (nA)")
+    axis.set_title("Envelope against input level, tt")
+    axis.grid(True, which="both", alpha=0.3)
+    axis.legend(loc="upper left", fontsize=8)
+    figure.tight_layout()
+    figure.savefig(path)
+    plt.close(figure)
+
+
+def main(argv):
+    if len(argv) != 4:
+        print(__doc__.strip().splitlines()[-3], file=sys.stderr)
+        return 2
+    folder, plot_path, record_path = argv[1:]
+    try:
+        models = {corner: load(folder, corner) for corner in CORNERS}
+        if "chan_envelope" not in models["tt"][0]:
+            raise RecordError("the tt model has no channel envelope points")
+        lines = ["The records below are written by tools/model_records.py from the model runs of",
+                 "`make model-records`; do not edit them by hand.", "",
+                 "| corner | envelope within +-1 dB of k v (mV rms) | deviation at 0.01 / 0.1 / 10 / 30 mV (dB) |",
+                 "|---|---|---|"]
+        for corner, (_, channel) in models.items():
+            deviation = deviation_db(channel, LEVELS)
+            low, high = within(LEVELS, deviation)
+            marks = [float(np.interp(math.log(v), np.log(LEVELS), deviation)) for v in (0.01e-3, 0.1e-3, 10e-3, 30e-3)]
+            lines.append(f"| {corner} | {low * 1e3:.3g} to {high * 1e3:.3g} | "
+                         + " / ".join(f"{m:+.2f}" for m in marks) + " |")
+        lines += ["", "| code | " + " | ".join(f"f0 {c} (Hz) | noise {c} (uV rms)" for c in CORNERS) + " |",
+                  "|---|" + "---|---|" * len(CORNERS)]
+        for code in range(16):
+            cells = []
+            for corner, (_, channel) in models.items():
+                cells += [f"{channel.bandpass.f0:.0f}", f"{channel.noise_rms(code=code) * 1e6:.1f}"]
+            lines.append(f"| {code} | " + " | ".join(cells) + " |")
+        with open(record_path, "w") as handle:
+            handle.write("\n".join(lines) + "\n")
+        plot(*models["tt"], plot_path)
+    except (RecordError, ValueError) as error:
+        print(f"model_records: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
