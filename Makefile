@@ -3,7 +3,7 @@ CORNER ?= tt
 PYTHON ?= python3
 PLOTS := build/plots
 
-.PHONY: test measure-test layout signoff sim plots lock clean
+.PHONY: test measure-test layout signoff sim plots model-records lock clean
 
 test: measure-test signoff
 
@@ -33,6 +33,11 @@ plots: layout
 	$(PYTHON) tools/plot_noise_density.py $(PLOTS)/noise/spec/noise/tt doc/noise_density.png
 	-signoff sim $(CONFIG) startup --corner tt --samples 0 --out $(PLOTS)/startup
 	$(PYTHON) tools/plot_startup.py $(PLOTS)/startup/spec/startup/tt doc/startup.png
+
+# records too long for CI, from the model fitted at each corner
+model-records: layout
+	signoff sim $(CONFIG) model --corner tt,ss_cold,ff_hot -j 3 --out build/model
+	$(PYTHON) tools/model_records.py build/model/spec/model doc/envelope.png doc/model_records.md
 
 lock:
 	signoff lock

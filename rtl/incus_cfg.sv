@@ -1,8 +1,5 @@
 `timescale 1ns / 1ps
 
-// frame: eight bits, MSB first, sampled on SCLK rising while CSB is low
-//   [7:4] address (0 = GAIN), [3:0] data
-// a frame is applied on CSB rising only if it held exactly eight bits
 module incus_cfg #(
     parameter logic [3:0] GAIN_RESET = 4'd9
 ) (
@@ -24,10 +21,8 @@ module incus_cfg #(
   // bits before this edge: none after a reset
   assign bits = fresh ? 4'd0 : count;
 
-  // the count restarts with every frame, so CSB high clears it asynchronously.
-  // reset restarts it through fresh rather than on this clear: on one clear net, RST_N & ~CSB,
-  // a reset taken while CSB is high makes no edge, and a simulation leaves the count unknown
-  // after power-up
+  // CSB high clears the count asynchronously. Reset restarts it through fresh instead: a clear
+  // on RST_N & ~CSB makes no edge for a reset taken while CSB is high, and the count stays unknown
   always_ff @(posedge SCLK or posedge CSB) begin
     if (CSB) count <= 4'd0;
     else if (bits != 4'd9) count <= bits + 4'd1;
