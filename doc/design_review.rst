@@ -3,7 +3,9 @@ Design review
 
 The channel plan was reviewed three times before and during design: once on the first
 plan (R1 to R12), once on the measured first cut (R13 to R20, with the three cases of a
-second reading of the plan, C1 to C3) and once on the revised plan (R21 to R26). Each
+second reading of the plan, C1 to C3) and once on the revised plan (R21 to R26). R27
+to R31 are faults shown in the register, its co-simulation and the model while they were
+built, each with the failing case that showed it. Each
 row gives the failing case that was shown, its severity, what the design does about it
 and the run that answers it. Severity is high where a row of the specification fails,
 medium where a row passes only by chance or a check is blind, and low where a margin or
@@ -180,3 +182,39 @@ a figure of the documents is wrong. Figures in the last column are from the `.ci
      - The mirror is three W=3 L=20 devices a side in moderate inversion: at ff_hot's trough
        (0.334 V) its top device has 0.30 V across a 0.08 V saturation voltage.
      - a transient at ff_hot of the channel with the 10 mV tone (OTA operating point).
+   * - R27
+     - The register's count was cleared on RST_N and not CSB as one net. A reset taken while
+       CSB is high, the normal power-up, makes no edge on it, so the count stays unknown in
+       simulation and the first frame after power-up is dropped (GAIN stays 9).
+     - high
+     - CSB alone clears the count; a flop set by reset marks the next bit as a frame's first.
+     - cfg_tb: failures 0 over 10,280 checks; the unmended register gave 1. Planted fault cfg_reset_keeps_count fails logic_bench.
+   * - R28
+     - A frame with no SCLK edge (a glitch on CSB) applies the last eight bits again.
+     - low
+     - None: the value is the one GAIN already holds, so no code changes. The datasheet says so.
+     - cfg_tb: short frames of 0 to 7 bits and SCLK bursts with CSB high, against the model.
+   * - R29
+     - The OTA's output stops at -IIN, where the core's input diode turns off (-33.9 nA at
+       tt), so a tanh fitted on the channel's own load reads half the range and 1.4 times
+       the gm.
+     - medium
+     - The model's OTA is fitted on a copy whose output is held at the core's input voltage,
+       and the core's input stop at -IIN is a term of the band-pass model. Above about
+       20 mV rms at 1 kHz the channel clips there.
+     - model: gm 1.24 uA/V against 1.20 by ota_front_dc at tt; the envelope record to 30 mV (doc/model_records.md).
+   * - R30
+     - The rectifier's per-half means fit a family of nonsense parameters (an offset of 7 nA
+       traded for 7 nA of overlap) that gives the same means, and a slow copy at small
+       tones moves charge from one half into the other.
+     - medium
+     - The halves are split at the output's own lag, the totals weigh three times the
+       split, and an overlap wider than the smallest tone is not allowed.
+     - tests/test_model.py (known offset, dead zone and gains come back; a dead half gives g- = 0); model at three corners: offsets and dead zones of 9 to 10 pA.
+   * - R31
+     - d_cosim hands the RTL its time-0 inputs before its processes start, and an
+       adc_bridge with two thresholds gives two edges per clock edge: a power-on reset held
+       low from time 0 leaves GAIN unknown, and a frame is read twice.
+     - medium
+     - RST_N starts high and the reset pulse comes after; one threshold at half the supply.
+     - cfg_cosim: codes 9 then 15 read back from the G pins at every corner, gain_step 3.57 to 3.73 dB (project row 3.4 to 4.1 dB).

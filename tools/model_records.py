@@ -59,20 +59,34 @@ def plot(record, channel, path):
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
-    figure, axis = plt.subplots(figsize=(6.4, 4.0), dpi=100)
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 5.0), dpi=100, sharex=True,
+                                         gridspec_kw={"height_ratios": [3, 2]})
     envelope = np.array([channel.envelope(v) for v in LEVELS])
-    k = channel.envelope(1e-3) / 1e-3
-    axis.loglog(LEVELS * 1e3, envelope * 1e9, label="model")
-    axis.fill_between(LEVELS * 1e3, k * LEVELS * 1e9 * 10 ** (-1 / 20), k * LEVELS * 1e9 * 10 ** (1 / 20),
-                      color="0.85", label="k v +-1 dB (k at 1 mV)")
     points = np.array(record["chan_envelope"])
-    axis.loglog(points[:, 0] * 1e3, points[:, 1] * 1e9, "o", label="transistors (channel transient)")
-    axis.axvspan(0.1, 10, color="tab:green", alpha=0.06)
-    axis.set_xlabel("input at 1 kHz (mV rms)")
-    axis.set_ylabel("mean IENV (nA)")
-    axis.set_title("Envelope against input level, tt")
-    axis.grid(True, which="both", alpha=0.3)
-    axis.legend(loc="upper left", fontsize=8)
+    top.loglog(LEVELS * 1e3, envelope * 1e9, label="model")
+    top.loglog(points[:, 0] * 1e3, points[:, 1] * 1e9, "o", label="transistors (channel transient)")
+    top.set_ylabel("mean IENV (nA)")
+    top.set_title("Envelope against input level at 1 kHz, tt")
+    top.legend(loc="upper left", fontsize=8)
+
+    k = channel.envelope(1e-3) / 1e-3
+    bottom.semilogx(LEVELS * 1e3, deviation_db(channel, LEVELS), label="model against k v, k at 1 mV")
+    k_points = np.interp(1e-3, points[:, 0], points[:, 1]) / 1e-3
+    bottom.semilogx(points[:, 0] * 1e3, 20 * np.log10(points[:, 1] / (k_points * points[:, 0])), "o",
+                    label="transistors against their own k v")
+    for level, measured in points:
+        difference = 20 * math.log10(channel.envelope(level) / measured)
+        bottom.annotate(f"model {difference:+.2f} dB", (level * 1e3, 20 * math.log10(measured / (k * level))),
+                        textcoords="offset points", xytext=(4, -12), fontsize=7)
+    for edge in (-1, 1):
+        bottom.axhline(edge, color="tab:red", linewidth=0.8)
+    bottom.axvspan(0.1, 10, color="tab:green", alpha=0.06)
+    bottom.set_ylim(-2.5, 1.5)
+    bottom.set_xlabel("input (mV rms)")
+    bottom.set_ylabel("deviation (dB)")
+    bottom.legend(loc="lower center", fontsize=7)
+    for axis in (top, bottom):
+        axis.grid(True, which="both", alpha=0.3)
     figure.tight_layout()
     figure.savefig(path)
     plt.close(figure)
@@ -97,7 +111,9 @@ def main(argv):
             marks = [float(np.interp(math.log(v), np.log(LEVELS), deviation)) for v in (0.01e-3, 0.1e-3, 10e-3, 30e-3)]
             lines.append(f"| {corner} | {low * 1e3:.3g} to {high * 1e3:.3g} | "
                          + " / ".join(f"{m:+.2f}" for m in marks) + " |")
-        lines += ["", "| code | " + " | ".join(f"f0 {c} (Hz) | noise {c} (uV rms)" for c in CORNERS) + " |",
+        lines += ["", "The model's f0 does not depend on the gain code: the code sets only the OTA's tail,",
+                  "and the OTA adds only its output current at the core's input.",
+                  "", "| code | " + " | ".join(f"f0 {c} (Hz) | noise {c} (uV rms)" for c in CORNERS) + " |",
                   "|---|" + "---|---|" * len(CORNERS)]
         for code in range(16):
             cells = []

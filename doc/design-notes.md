@@ -427,3 +427,69 @@ capacitor node. Two stacked nfet diodes now clamp VC (off at the working VC).
 420 pA at tt), because at picoampere inputs the tail node would have to go below VSS.
 It was reverted. The kept low-pass divides its tail as Iin/(Iin + Iout), so IENV is
 0.85 of the rectifier's mean at 4.8 and 19 nA and about 1.0 at 0.14 nA (open).
+
+## Channel model
+
+**The OTA's transfer on the channel's own load read half its range.** The core's input
+diode carries IIN plus the OTA's output, so the output stops at -IIN (-33.9 nA at tt) and
+a tanh fitted there gave 66 nA and 60 mV (1.67 uA/V against 1.20 at the origin). The
+sweep now runs on a second OTA whose output is held at the core's input voltage, the
+tail is the one measured at each code, and the stop at -IIN is a term of the band-pass
+model.
+
+**DC sweeps crawled under the sign-off's simulator settings.** In the HSPICE
+compatibility mode that signoff sets for every run, each point of a dc sweep of the OTA
+or the low-pass went through gmin stepping: seven minutes of CPU for the OTA deck at
+ss_cold, against 30 s without it. The OTA's transfer now comes from a 16 ms ramp of v_d
+and the low-pass's from twelve input levels held 4 ms each, both as transients (5 and
+10 s).
+
+**The rectifier's fit traded offset for overlap.** Fitting the per-half means with free
+offset and dead zone gave an offset of 7.3 nA, a dead zone of -7.3 nA and an idle of
+-16 nA, which reproduce the means and mean nothing. The slow copy at 0.1 nA also lags the
+input by 52 degrees, which moved charge from one half into the other. The halves are now
+split at the output's own lag, the total of each amplitude weighs three times its split,
+and the overlap may not exceed the smallest tone. At tt the fit gives 9 pA of offset, 9 pA
+of dead zone and gains of 0.97 and 1.12, and the totals within 0.6% from 0.1 to 20 nA.
+
+**The low-pass's gain is not constant.** IENV over its input is 1.07 at 0.1 nA and 0.99 at
+20 nA, so a line fitted over the range put a 69 pA offset on the envelope at 0.1 mV. The
+low-pass is modelled as a power law with an offset (exponent 0.987 at tt), fitted in
+relative error.
+
+**The state capacitance is more than the netlist's.** 80 MIM units of 1.818 pF and the
+extracted wiring make 145.8 pF, but the node admittance at 50 to 200 kHz reads 149.2 and
+148.4 pF (gate and junction capacitance). With the counted capacitance the model's f0
+was 3% over the core's; with the node's, 0.25% at tt.
+
+## Configuration register
+
+**The first frame after power-up was dropped in simulation.** The count's clear was the
+net RST_N & ~CSB, which makes no edge for a reset taken while CSB is high. CSB alone
+clears the count, and a flop set by reset makes the next bit a frame's first (Yosys's
+SystemVerilog front end takes one asynchronous load per register, so reset could not be
+a second clear).
+
+**The clock tree builder padded CSB with 272 delay buffers** (about 52 ns), balancing the
+gates that take CSB as data, and detailed placement then failed (DPL-0036). The flow
+builds the tree with -no_insertion_delay.
+
+**CSB's falling edge sits on an SCLK edge** when both are constrained with one period, which
+left a removal check of the count's clear with no budget (-0.03 ns at the slow corner).
+A hold multicycle from CSB's fall to SCLK's rise stands on the protocol's half period.
+
+## The register in the channel
+
+**A reset held from time 0 never reached the RTL**: d_cosim hands the RTL its time-0 inputs
+before the RTL's processes start, so a level at time 0 makes no edge and GAIN stayed
+unknown. RST_N starts high and the power-on pulse comes after.
+
+**An adc_bridge with a band between two thresholds gave two edges per clock edge** (0 to x,
+x to 1), and a code-3 frame was rejected. The bridge has one threshold at half the supply.
+
+**Icarus runs once in an ngspice process**, so a second analysis found the register with
+no ports. The bench takes its operating point as the first point of its one transient.
+
+**The gain step is 3.6 dB, not 4.1.** The tail steps by exactly 16/10, but the pair's gm
+rises 1.52 times (1.20 to 1.83 uA/V, ota_front_dc and a copy at code 15), since the pair
+leaves weak inversion at the higher tail.
