@@ -11,9 +11,12 @@ otherwise settle and stay, held only by leakage. The whole channel is hand-writt
 on nfet_01v8, pfet_01v8 and cap_mim_m3_1, and the band-pass core is drawn, DRC clean,
 LVS matched and simulated from its extraction in every channel bench.
 
-This is the second cut: every block on one filtered master bias line, corners and
-mismatch, the drawn core. The model, the configuration register and the datasheet come
-next. Noise and start-up are still missed (see Results and signoff/pending).
+A 3-wire serial register (rtl/incus_cfg.sv, SystemVerilog) sets the OTA's gain code; it
+goes through the PDK's stock OpenROAD flow on sky130_fd_sc_hd, and one channel bench
+co-simulates its RTL driving the channel's gain pins. A Python model of the channel's
+envelope and noise (model/) is fitted from block simulations at each corner and compared
+with the transistors. doc/datasheet.md is the reference manual. Noise and start-up are
+still missed (see Results and signoff/pending).
 
 ## Block diagram
 
@@ -24,6 +27,7 @@ next. Noise and start-up are still missed (see Results and signoff/pending).
                                                 │    └── ope (comparator with hysteresis on V1, pull-down on V2)
  IREF (PTAT, 10 nA at 27 C) ──▶ bias_mirror ──▶ filtered VCN and VCP lines, VCNC, VCPC, IIN (35 nA)
  G3..G0: static CMOS gain code, nominal 9 (tail 100 nA), 15 for the power row (tail 160 nA)
+ CSB SCLK SDI RST_N ──▶ incus_cfg (register) ──▶ GAIN[3:0] = G3..G0
 ```
 
 | block | file | job |
@@ -58,91 +62,46 @@ OUT_A and OUT_B.
 
 ## Results
 
-The figures come from `.ci/run` on a clean clone of this repository on 2026-12-22, whose
-`signoff run signoff/incus.toml` leaves its tables in build/signoff/incus/spec/table.md
-and values.csv, unless another run is named. bpf_core is the extracted layout in every channel bench; the other blocks
-are schematics (estimated wire loads). f0 and q take 30 fixed-seed mismatch samples at
-each corner, so their columns give the range over the samples. The model and logic rows
-have no bench yet.
+bpf_core is the extracted layout in every channel bench; the other blocks are schematics
+with estimated wire loads. The model rows come from the model fitted at the same corner,
+the logic rows from the register's RTL and its routed netlist. f0 and q take 30
+fixed-seed mismatch samples at each corner, so their columns give the range over the
+samples. The table is written by tools/results_table.py from the run it names, and
+doc/datasheet.md carries the same table.
 
-| row | limit | tt (1.8 V, 27 C) | ss_cold (1.62 V, 0 C) | ff_hot (1.98 V, 70 C) | status |
-|---|---|---|---|---|---|
-| f0 (bpf_ac.f0_hz), extracted core | 750 to 1250 Hz | 951 to 1056 | 846 to 939 | 1078 to 1194 | met |
-| q (bpf_ac.q), extracted core | 1.12 to 1.68 | 1.42 to 1.55 | 1.40 to 1.54 | 1.45 to 1.56 | met |
-| noise (noise.vn_uvrms) | at most 12 uV | 29.9 | 29.9 | 31.2 | missed |
-| thd (thd.thd_pct) | at most 1% | 0.63 | 0.57 | 0.64 | met |
-| startup (startup.t_valid_ms) | at most 5 ms | 6.5 to 10 | 9.4 to 10 | 5.0 to 10 | missed |
-| startup_states (startup.n_valid) | at least 10 | 0 | 0 | 0 | missed |
-| power (power.p_uw, code 15, every process at 1.8 V and 27 C) | at most 1 uW | 0.976 | 0.972 (ss) | 0.976 (ff) | met |
-| envelope (model.env_dev_db) | at most 1 dB | no bench yet | | | open |
-| model_f0 (model.f0_err_pct) | at most 5% | no bench yet | | | open |
-| function_tt (chan.sel_db) | at least 10 dB | 15.9 | | | met |
-| function (chan.sel_db) | at least 10 dB | 15.9 | 14.7 | 14.0 | met |
-| stability (stab.pm_deg, three linear loops) | at least 45 deg | 55.5 to 86.3 | 57.8 to 87.2 | 53.0 to 87.0 | met |
-| fw_db (chan.fw_db), project row | -1 to 1 dB | 0.45 | 0.36 | 0.32 | met |
-| equilibria (statespace.n_equilibria), project row | exactly 1 | 1 | 1 | 1 | met |
-| logic rows (cfg_tb, cfg_flow) | | no bench yet | | | open |
-| stretch: noise 8 uV, power 0.5 uW | | 29.9 uV, 0.976 uW | | | missed |
+<!-- results -->
+<!-- /results -->
 
-The run took 34 minutes on 8 cores in a clean clone (`.ci/run`) and ended SIGNOFF OPEN,
-with every missed row in signoff/pending. The nominal gain code is 9 (tail 100 nA, OTA
-gm 1.20 uA/V at tt by `signoff sim signoff/incus.toml ota_front_dc --corner tt`); the power row runs code 15 (tail 160 nA), where the channel draws
-542 nA at tt, the most of any code. At the nominal code E(1k) is 2.71 nA at 2.5 mV rms
-at tt (2.11 at ss_cold, 3.04 at ff_hot), and the idle IENV is 5.5, 4.2 and 6.7 pA.
-
-The noise bench splits the input-referred noise by block. At tt the core gives 28.0 uV,
-the bias mirror 8.6, the OTA 5.7, the rectifier 2.0 and the bench 1.0; the core's share
-is spread over its seven log-domain devices, both followers, the mc1 gate diodes and the
-replica stacks (doc/design-notes.md, attempts at noise).
-
-| loop (stab.pm_deg) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| LS1, the V1 copy follower | 55.5 deg at 60 kHz | 57.8 at 54 kHz | 53.0 at 66 kHz |
-| LS2, the V2 copy follower | 60.4 at 59 kHz | 63.2 at 54 kHz | 57.5 at 65 kHz |
-| ZERO, the rectifier's zero servo | 86.3 at 99 Hz | 87.2 at 51 Hz | 87.0 at 160 Hz |
-
-Start-up, by what holds each run out of its band (startup, per-criterion times in its
-log): the core's output current is within 2% after 2.4 to 4.5 ms from states 1 to 8 and
-from the two states past the elimination threshold at every corner, with V1 and V2 within
-5 mV by 2.3 ms. States 9, 10 and the ramp wait for the bias lines (core output valid at
-6.8 to 8.6 ms), and IENV is the last everywhere (5.0 to 10 ms): the rectifier's zero is a
-linear servo with a time constant near 1 ms that must follow the core's own settling to
-0.1 nA, and the low-pass falls from VDD slowly. At tt and ss_cold the rectifier's zero
-has not settled even 60 ms after power-up (IENV -8.8 and 35 pA there, against an idle of
-5.5 and 4.2 pA), so IENV's band is never met in those runs.
-
-The drawn core alone (`signoff run signoff/bpf_core.toml`, kind analog) is DRC clean
-in KLayout's deck and Magic's rules, LVS matched (227 devices, 15 ports), 0.245 mm^2, and
-its centre frequency from its block bench on the extracted netlist (stand-in lines,
-fixed input currents) is 986, 962 and 981 Hz at tt, ss_cold and ff_hot (row core_f0,
-750 to 1250 Hz), from the same `.ci/run`. The planted layout fault (one C1 unit's top plate left open) fails its LVS.
-The channel's planted faults: the rectifier with one half-wave tied off fails fw_db, and
-the elimination pull-down tied off fails the equilibria row (its start-up item stays
-pending while start-up fails without it).
+RESULTS_NOTES
 
 ## Use
 
-The project needs ngspice (45), the SKY130 kit at $PDK_ROOT (sky130A), Magic, netgen
-and KLayout (for the drawn core), Python 3 with numpy, pytest, matplotlib and the
-klayout module, and the sign-off command `signoff`, which judges every row against the
-locked limits. Only a run whose last line reads SIGNOFF PASS is signed off; the channel
-ends in SIGNOFF OPEN at best while the items in signoff/pending are open, and the drawn
-core's own configuration ends in SIGNOFF PASS.
+The project needs ngspice (45), the SKY130 kit at $PDK_ROOT (sky130A, with
+sky130_fd_sc_hd), Magic, netgen and KLayout (for the drawn core), Icarus Verilog (13, with
+ngspice's d_cosim for the co-simulation), Yosys with its SystemVerilog front end,
+OpenROAD and OpenROAD-flow-scripts at $FLOW_HOME (for the register), Python 3 with numpy,
+pytest, matplotlib and the klayout module, and the sign-off command `signoff`, which
+judges every row against the locked limits. Only a run whose last line reads SIGNOFF
+PASS is signed off; the channel ends in SIGNOFF OPEN at best while the items in
+signoff/pending are open, and the drawn core's own configuration ends in SIGNOFF PASS.
 
-    make layout  # the core's GDS from layout/bpf_core.py, and doc/bpf_core_layout.png
-    make sim     # the channel at tt: band-pass, envelope and power figures
-    make test    # measurement tests, then signoff run on both configurations, then the open items
+    make layout         # the core's GDS from layout/bpf_core.py, and doc/bpf_core_layout.png
+    make sim            # the channel at tt: band-pass, envelope and power figures
+    make test           # measurement and model tests, then signoff run on both configurations, then the open items
+    make plots          # the datasheet's curves from bench runs (doc/*.png)
+    make model-records  # the model at three corners: doc/model_records.md and doc/envelope.png
 
-`make sim CORNER=ss_cold` runs the same benches at another corner. `make plots` draws
-the state-space figure into doc/statespace.png. CI runs `.ci/run`, which installs the
-Python packages into a fresh virtual environment and calls `make test`.
+`make sim CORNER=ss_cold` runs the same benches at another corner. CI runs `.ci/run`,
+which installs the Python packages into a fresh virtual environment and calls
+`make test`.
 
 ## Benches
 
-Every channel bench includes benches/lib/rig.spice: the supply from {vdd}, a PTAT
-reference of 10 nA x T/300.15 K through a pfet cascode stage (benches/lib/ptat_ref.spice),
-the microphone behind 4 kOhm at 0.5 V with VINN through the off-chip 180 Hz RC, gain
-code 9, the envelope load (an nfet_01v8 diode), 0 V probes in each loop pair and a 0 V
+Every channel bench includes benches/lib/rig.spice (benches/lib/rig_channel.spice and
+static gain sources; cfg_cosim includes rig_channel.spice and the register instead): the
+supply from {vdd}, a PTAT reference of 10 nA x T/300.15 K through a pfet cascode stage
+(benches/lib/ptat_ref.spice), the microphone behind 4 kOhm at 0.5 V with VINN through the
+off-chip 180 Hz RC, gain code 9, the envelope load (an nfet_01v8 diode), 0 V probes in each loop pair and a 0 V
 ammeter between OUT_A and OUT_B. The channel has more than one dc solution (the core's
 false state, the bias mirror's bypasses), so each channel bench takes its operating point
 from a 30 ms power-up transient (60 ms in startup) and prints it (V1, V2 and the core
@@ -159,17 +118,26 @@ output current) so that a false start shows.
 | stab | pm_deg | Tian's method at LS1, LS2 and ZERO |
 | statespace | n_equilibria | the core's capacitor currents over V1 and V2 on a 50 mV grid, without ope and with it in both sweep directions (its comparator has hysteresis); equilibria are crossings of the zero-current contours, states held by leakage (abs(I(C2)) under 100 pA) included; bench lines in place of the bias mirror |
 
+| model (command) | env_dev_db, f0_err_pct | model/characterise.py: the block simulations below at the corner, the fits, the model's envelope from 0.1 to 10 mV and its f0 against bpf_ac run in the same command; at tt also the channel's own envelope at 0.1, 1 and 10 mV |
+| cfg_tb (command) | failures, unknown_after_reset | tb/cfg_tb.sh: the register's self-checking testbench against a frame-level model, and its reset test, in Icarus |
+| cfg_flow (command) | violations, setup and hold slack at the slow and fast corners, derate_pct | flow/cfg_flow.sh: the stock OpenROAD flow on sky130hd, then OpenSTA on the routed register at each corner with a 5% derate |
+| cfg_cosim | gain_step_db, code_before, code_after | the register's RTL in Icarus through d_cosim drives G3..G0 with real edges: code 9 after reset, then a frame writes code 15; the envelope at 2.5 mV before and after |
+
 Block benches: bias_mirror_dc, bias_mirror_start, ota_front_dc, bpf_core_dc,
 bpf_core_ac (the drawn core's own row), bpf_core_startup, fwr_tran, fwr_stab and lpf_ac.
-tools/measure.py reads the simulator output for the post steps and is tested by
-tests/test_measure.py on the cases in tests/cases/.
+The model's block decks are in model/decks. tools/measure.py reads the simulator output
+for the post steps and is tested by tests/test_measure.py on the cases in tests/cases/;
+the model's fits are tested by tests/test_model.py and the plot scripts by
+tests/test_plots.py.
 
 ## Documents
 
-- doc/design_review.rst: the design review's findings R1 to R26 and the three cases of
+- doc/datasheet.md: the reference manual: pins, the register map, operating conditions,
+  results with their source, the model and the curves.
+- doc/design_review.rst: the design review's findings R1 to R31 and the three cases of
   the plan's second reading, each with its failing case, severity, fix and the run that
   answers it.
 - doc/design-notes.md: design failures met, with cause and fix, and the recorded
   attempts at each missed limit.
-- doc/statespace.png: the state space of the core with and without elimination.
-- doc/bpf_core_layout.png: the drawn core.
+- doc/model_records.md: the model's long records (generated by `make model-records`).
+- doc/*.png: the datasheet's curves, each listed there with its generator.
