@@ -154,9 +154,8 @@ module incus_cfg_tb;
     frame(kind, {56'd0, address, data}, 8);
   endtask
 
-  // SCLK edges while CSB is high, SDI random
-  task automatic burst(input int edges);
-    cases[BURST]++;
+  // SCLK edges with SDI random, then SDI unknown
+  task automatic idle_edges(input int edges);
     for (int i = 0; i < edges; i++) begin
       SDI = pick(2);
       #HALF;
@@ -165,6 +164,12 @@ module incus_cfg_tb;
       SCLK = 1'b0;
     end
     SDI = 1'bx;
+  endtask
+
+  // SCLK edges while CSB is high
+  task automatic burst(input int edges);
+    cases[BURST]++;
+    idle_edges(edges);
     #HALF;
     compare(BURST);
   endtask
@@ -175,14 +180,7 @@ module incus_cfg_tb;
     #10;
     RST_N = 1'b0;
     model_reset();
-    for (int i = 0; i < edges; i++) begin
-      SDI = pick(2);
-      #HALF;
-      SCLK = 1'b1;
-      #HALF;
-      SCLK = 1'b0;
-    end
-    SDI = 1'bx;
+    idle_edges(edges);
     #HALF;
     RST_N = 1'b1;
     #HALF;
