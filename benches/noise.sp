@@ -9,13 +9,9 @@ set num_threads=1
 * the operating point is where a 30 ms power-up transient leaves the channel: Newton iteration
 * alone can land on one of the other dc solutions of the core and the bias mirror
 optran 0 0 0 20u 30m 0
-op
-let op_v1 = v(xch.v1)
-let op_v2 = v(opeb)
-let op_iout_na = i(vout)*1e9
-echo "op_v1 = $&op_v1"
-echo "op_v2 = $&op_v2"
-echo "op_iout_na = $&op_iout_na"
+* each noise analysis keeps its operating point as a plot, op1 for the first, in place of a
+* separate op that would run the power-up transient once more
+option keepopinfo
 noise v(sense) vsrc dec 200 500 2000 1
 setplot noise1
 set wr_singlescale
@@ -28,5 +24,12 @@ print inoise_total onoise_total
 noise v(sense) vsrc dec 100 700 1400 1
 setplot noise4
 print all > noise_parts.txt
+setplot op1
+let op_v1 = v(xch.v1)
+let op_v2 = v(opeb)
+let op_iout_na = i(vout)*1e9
+echo "op_v1 = $&op_v1"
+echo "op_v2 = $&op_v2"
+echo "op_iout_na = $&op_iout_na"
 .endc
 .end

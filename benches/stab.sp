@@ -13,13 +13,9 @@ set wr_vecnames
 * the operating point is where a 30 ms power-up transient leaves the channel: Newton iteration
 * alone can land on one of the other dc solutions of the core and the bias mirror
 optran 0 0 0 20u 30m 0
-op
-let op_v1 = v(xch.v1)
-let op_v2 = v(opeb)
-let op_iout_na = i(vout)*1e9
-echo "op_v1 = $&op_v1"
-echo "op_v2 = $&op_v2"
-echo "op_iout_na = $&op_iout_na"
+* each ac analysis keeps its operating point as a plot, op1 for the first, in place of a
+* separate op that would run the power-up transient once more
+option keepopinfo
 
 * loop ls1: voltage then current injection, T = -1/(1 - 1/(2(I1 V2 - V1 I2) + V1 + I2))
 alter vp_ls1 acmag = 1
@@ -57,5 +53,12 @@ let re_t = real(t)
 let im_t = imag(t)
 wrdata stab_zero.dat re_t im_t
 
+setplot op1
+let op_v1 = v(xch.v1)
+let op_v2 = v(opeb)
+let op_iout_na = i(vout)*1e9
+echo "op_v1 = $&op_v1"
+echo "op_v2 = $&op_v2"
+echo "op_iout_na = $&op_iout_na"
 .endc
 .end
