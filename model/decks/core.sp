@@ -29,7 +29,18 @@ set wr_singlescale
 set wr_vecnames
 * power-up transient for the operating point: newton alone can find the core's other dc solutions
 optran 0 0 0 20u 20m 0
-op
+* each analysis runs the power-up transient for its own operating point: the first keeps it
+* as plot op1, in place of a separate op that would run it once more
+
+* node capacitances, well above f0
+option keepopinfo
+alter isig ac = 0
+alter iprobe1 ac = 1
+ac lin 3 50k 200k
+let c_node = imag(1/v(v1))/(2*pi*frequency)
+let c1 = mean(c_node)
+echo "c1 = $&c1"
+setplot op1
 let op_iout = i(vout)
 echo "op_v1 = $&v(v1)"
 echo "op_v2 = $&v(v2)"
@@ -38,14 +49,6 @@ echo "op_iout = $&op_iout"
 let op_iin = i(viin)
 echo "op_iin = $&op_iin"
 @CURRENTS@
-
-* node capacitances, well above f0
-alter isig ac = 0
-alter iprobe1 ac = 1
-ac lin 3 50k 200k
-let c_node = imag(1/v(v1))/(2*pi*frequency)
-let c1 = mean(c_node)
-echo "c1 = $&c1"
 alter iprobe1 ac = 0
 alter iprobe2 ac = 1
 ac lin 3 50k 200k

@@ -28,17 +28,17 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 optran 0 0 0 20u 20m 0
-op
-let op_fwr = i(vfam)
-let op_env = i(vlam)
-echo "op_fwr = $&op_fwr"
-echo "op_env = $&op_env"
 noise v(sense) inz dec 20 10 10k 1
 setplot previous
 let density = onoise_spectrum / 1e6
 wrdata fwr_noise.dat density
 setplot const
 tran 5u @STOP@ 0 5u
+* the transient's first point is its operating point
+let op_fwr = i(vfam)[0]
+let op_env = i(vlam)[0]
+echo "op_fwr = $&op_fwr"
+echo "op_env = $&op_env"
 let ifwr = i(vfam)
 let ienv = i(vlam)
 let iin = i(vsen)
