@@ -218,3 +218,16 @@ a figure of the documents is wrong. Figures in the last column are from the `.ci
      - medium
      - RST_N starts high and the reset pulse comes after; one threshold at half the supply.
      - cfg_cosim: codes 9 then 15 read back from the G pins at every corner, gain_step 3.57 to 3.73 dB (project row 3.4 to 4.1 dB).
+   * - R32
+     - The channel benches take their operating point where a 30 ms power-up transient
+       leaves the channel, which is not yet the settled dc point: the rectifier's inner
+       nodes and the bias mirror's filter nodes still drift by tens of mV there, and at tt
+       q reads 1.0% higher after 45 ms and 1.55% higher at the dc solution (0.26% at
+       ff_hot, 0.57% at ss_cold after 100 ms). Reordering the netlist's lines moved one
+       mismatch sample's f0 by 0.13%.
+     - low
+     - None yet: the highest q over the samples, 1.56, stays under the 1.68 limit with these
+       shifts. Shorter or coarser power-up transients moved f0 and q by 0.4 to 4.7% and
+       were not taken; the duplicate transient that each bench ran for its own op was
+       removed instead, with every figure unchanged.
+     - bpf_ac runs outside CI with power-up transients of 10 to 200 ms and the dc solution at the three corners and on 8 mismatch samples a corner (build/optran).

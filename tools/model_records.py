@@ -2,8 +2,9 @@
 """Long records from the fitted channel model: the envelope from 0.01 to 30 mV rms, and f0
 and input noise over every gain code, at each corner; the envelope plot of the datasheet.
 
-Usage: model_records.py RUN_FOLDER PLOT RECORD, where RUN_FOLDER holds one folder per
-corner (tt, ss_cold, ff_hot), each with the model.json that model/characterise.py wrote.
+Usage: model_records.py RUN_FOLDER PLOT RECORD [RUN_NAME], where RUN_FOLDER holds one
+folder per corner (tt, ss_cold, ff_hot), each with the model.json that model/characterise.py
+wrote.
 """
 
 import json
@@ -20,6 +21,36 @@ from incus_model import Channel  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ff_hot")
 LEVELS = np.geomspace(0.01e-3, 30e-3, 73)
+
+
+PARAMETERS = (
+    ("envelope deviation, 0.1 to 10 mV (dB)", "env_dev_db", 1, 2),
+    ("model f0 (Hz)", "model_f0_hz", 1, 0),
+    ("transistors' f0, bpf_ac in the same run (Hz)", "chan_f0_hz", 1, 0),
+    ("f0 error (%)", "f0_err_pct", 1, 2),
+    ("model Q", "model_q", 1, 3),
+    ("transistors' Q", "chan_q", 1, 3),
+    ("I0 = sqrt(I_c1 I_a2) (nA)", "i0_na", 1, 2),
+    ("damping current I_q (nA)", "i_damping_na", 1, 2),
+    ("slope factor n", "slope_n", 1, 3),
+    ("C1, node (pF)", "c1_pf", 1, 1),
+    ("C2, node (pF)", "c2_pf", 1, 1),
+    ("I_IN (nA)", "i_in_na", 1, 2),
+    ("compression amplitude a_c (nA)", "compression_na", 1, 0),
+    ("OTA gm at code 9 (uA/V)", "gm_ua_v", 1, 3),
+    ("OTA tanh range V_lin (mV)", "v_lin_mv", 1, 1),
+    ("tail per code step (nA)", "tail_unit_na", 1, 3),
+    ("rectifier gain, positive half", "rect_gain_pos", 1, 3),
+    ("rectifier gain, negative half", "rect_gain_neg", 1, 3),
+    ("rectifier offset (pA)", "rect_offset_pa", 1, 1),
+    ("rectifier dead zone (pA)", "rect_dead_zone_pa", 1, 1),
+    ("rectifier idle (pA)", "rect_idle_pa", 1, 2),
+    ("low-pass gain at 1 nA", "lpf_gain", 1, 3),
+    ("low-pass exponent", "lpf_exponent", 1, 4),
+    ("low-pass offset (pA)", "lpf_offset_pa", 1, 2),
+    ("low-pass pole (Hz)", "lpf_fc_hz", 1, 0),
+    ("input noise, 700 Hz to 1.4 kHz, code 9 (uV rms)", "model_vn_uvrms", 1, 1),
+)
 
 
 class RecordError(Exception):
@@ -93,16 +124,17 @@ def plot(record, channel, path):
 
 
 def main(argv):
-    if len(argv) != 4:
+    if len(argv) not in (4, 5):
         print(__doc__.strip().splitlines()[-3], file=sys.stderr)
         return 2
-    folder, plot_path, record_path = argv[1:]
+    folder, plot_path, record_path = argv[1:4]
+    source = argv[4] if len(argv) == 5 else "by `make model-records`"
     try:
         models = {corner: load(folder, corner) for corner in CORNERS}
         if "chan_envelope" not in models["tt"][0]:
             raise RecordError("the tt model has no channel envelope points")
-        lines = ["The records below are written by tools/model_records.py from the model runs of",
-                 "`make model-records`; do not edit them by hand.", "",
+        lines = ["The records below are written by tools/model_records.py from the model runs named",
+                 f"{source}; do not edit them by hand.", "",
                  "| corner | envelope within +-1 dB of k v (mV rms) | deviation at 0.01 / 0.1 / 10 / 30 mV (dB) |",
                  "|---|---|---|"]
         for corner, (_, channel) in models.items():
@@ -111,6 +143,13 @@ def main(argv):
             marks = [float(np.interp(math.log(v), np.log(LEVELS), deviation)) for v in (0.01e-3, 0.1e-3, 10e-3, 30e-3)]
             lines.append(f"| {corner} | {low * 1e3:.3g} to {high * 1e3:.3g} | "
                          + " / ".join(f"{m:+.2f}" for m in marks) + " |")
+        lines += ["", "| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
+        for label, key, scale, digits in PARAMETERS:
+            cells = []
+            for corner in CORNERS:
+                value = models[corner][0]["figures"].get(key)
+                cells.append("-" if value is None or not math.isfinite(value) else f"{value * scale:.{digits}f}")
+            lines.append(f"| {label} | " + " | ".join(cells) + " |")
         lines += ["", "The model's f0 does not depend on the gain code: the code sets only the OTA's tail,",
                   "and the OTA adds only its output current at the core's input.",
                   "", "| code | " + " | ".join(f"f0 {c} (Hz) | noise {c} (uV rms)" for c in CORNERS) + " |",

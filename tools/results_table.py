@@ -38,10 +38,11 @@ def source(name, figure, netlists):
         return "RTL in Icarus"
     if figure.startswith("cfg_flow."):
         return "routed gate netlist, OpenSTA"
-    kinds = sorted(netlists)
-    if kinds == ["extracted"] or "extracted" in kinds:
-        return "transistors, bpf_core extracted, other blocks schematic"
-    return "transistors, " + ", ".join(kinds)
+    # every channel bench simulates the drawn core from its extraction (the [[cell]] entry of
+    # signoff/incus.toml); the run's netlist column names the other blocks' schematics
+    if netlists - {"schematic", "extracted"}:
+        raise TableError(f"{name}: unknown netlist {', '.join(sorted(netlists))}")
+    return "transistors: bpf_core extracted, other blocks schematic"
 
 
 def limit_text(low, high, unit):
@@ -51,11 +52,11 @@ def limit_text(low, high, unit):
     return f"at least {low:g}{unit}" if low is not None else f"at most {high:g}{unit}"
 
 
-def figure_text(values, samples):
+def figure_text(values, samples, corners):
     if not values:
-        return "not run"
+        return f"({corners[0]} only)" if len(corners) == 1 else "not run"
     low, high = min(values), max(values)
-    text = f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    text = f"{low:.4g}" if low == high and (samples or len(values) == 1) else f"{low:.4g} to {high:.4g}"
     if samples:
         return text + f" ({samples} samples)"
     return text + (f" ({len(values)} runs)" if len(values) > 1 else "")
@@ -84,7 +85,8 @@ def table(values_csv, run_name):
              "|---|---|---|---|---|---|---|---|"]
     for name, figure, low, high, unit, stretch in rows():
         got = measured.get(name, {"netlists": set(), "samples": {}})
-        cells = [figure_text(got.get(corner, []), got["samples"].get(corner, 0)) for corner in CORNERS]
+        ran = [corner for corner in CORNERS if got.get(corner)]
+        cells = [figure_text(got.get(corner, []), got["samples"].get(corner, 0), ran) for corner in CORNERS]
         every = [v for corner in CORNERS for v in got.get(corner, [])]
         if not every:
             status = "not measured"

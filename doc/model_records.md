@@ -1,11 +1,40 @@
-The records below are written by tools/model_records.py from the model runs of
-`make model-records`; do not edit them by hand.
+The records below are written by tools/model_records.py from the model runs named
+in the `.ci/run` of 2026-12-22 on a clean clone of commit e2918a4 (the bench model of `signoff run signoff/incus.toml`); do not edit them by hand.
 
 | corner | envelope within +-1 dB of k v (mV rms) | deviation at 0.01 / 0.1 / 10 / 30 mV (dB) |
 |---|---|---|
 | tt | 0.0272 to 24 | -1.20 / -0.13 / -0.29 / -1.79 |
 | ss_cold | 0.0424 to 21.5 | -1.33 / -0.26 / -0.33 / -2.08 |
 | ff_hot | 0.0218 to 26.8 | -0.83 / -0.14 / -0.19 / -1.27 |
+
+| parameter | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| envelope deviation, 0.1 to 10 mV (dB) | 0.29 | 0.33 | 0.19 |
+| model f0 (Hz) | 1016 | 903 | 1152 |
+| transistors' f0, bpf_ac in the same run (Hz) | 1014 | 901 | 1162 |
+| f0 error (%) | 0.23 | 0.29 | 0.90 |
+| model Q | 1.441 | 1.434 | 1.458 |
+| transistors' Q | 1.473 | 1.462 | 1.536 |
+| I0 = sqrt(I_c1 I_a2) (nA) | 36.97 | 33.52 | 42.53 |
+| damping current I_q (nA) | 25.73 | 23.44 | 29.27 |
+| slope factor n | 1.505 | 1.507 | 1.506 |
+| C1, node (pF) | 149.2 | 167.0 | 132.4 |
+| C2, node (pF) | 148.4 | 166.2 | 131.5 |
+| I_IN (nA) | 33.90 | 30.90 | 38.66 |
+| compression amplitude a_c (nA) | 205 | 143 | - |
+| OTA gm at code 9 (uA/V) | 1.239 | 1.160 | 1.334 |
+| OTA tanh range V_lin (mV) | 81.4 | 79.0 | 86.5 |
+| tail per code step (nA) | 10.088 | 9.168 | 11.537 |
+| rectifier gain, positive half | 0.966 | 0.956 | 0.980 |
+| rectifier gain, negative half | 1.115 | 1.091 | 1.138 |
+| rectifier offset (pA) | 8.8 | 9.0 | 9.9 |
+| rectifier dead zone (pA) | 8.8 | 8.7 | 8.9 |
+| rectifier idle (pA) | 1.70 | 1.03 | 1.29 |
+| low-pass gain at 1 nA | 1.026 | 1.035 | 1.016 |
+| low-pass exponent | 0.9880 | 0.9865 | 0.9915 |
+| low-pass offset (pA) | 1.48 | 1.18 | 2.34 |
+| low-pass pole (Hz) | 430 | 338 | 555 |
+| input noise, 700 Hz to 1.4 kHz, code 9 (uV rms) | 28.5 | 28.1 | 29.7 |
 
 The model's f0 does not depend on the gain code: the code sets only the OTA's tail,
 and the OTA adds only its output current at the core's input.
