@@ -24,32 +24,32 @@ LEVELS = np.geomspace(0.01e-3, 30e-3, 73)
 
 
 PARAMETERS = (
-    ("envelope deviation, 0.1 to 10 mV (dB)", "env_dev_db", 1, 2),
-    ("model f0 (Hz)", "model_f0_hz", 1, 0),
-    ("transistors' f0, bpf_ac in the same run (Hz)", "chan_f0_hz", 1, 0),
-    ("f0 error (%)", "f0_err_pct", 1, 2),
-    ("model Q", "model_q", 1, 3),
-    ("transistors' Q", "chan_q", 1, 3),
-    ("I0 = sqrt(I_c1 I_a2) (nA)", "i0_na", 1, 2),
-    ("damping current I_q (nA)", "i_damping_na", 1, 2),
-    ("slope factor n", "slope_n", 1, 3),
-    ("C1, node (pF)", "c1_pf", 1, 1),
-    ("C2, node (pF)", "c2_pf", 1, 1),
-    ("I_IN (nA)", "i_in_na", 1, 2),
-    ("compression amplitude a_c (nA)", "compression_na", 1, 0),
-    ("OTA gm at code 9 (uA/V)", "gm_ua_v", 1, 3),
-    ("OTA tanh range V_lin (mV)", "v_lin_mv", 1, 1),
-    ("tail per code step (nA)", "tail_unit_na", 1, 3),
-    ("rectifier gain, positive half", "rect_gain_pos", 1, 3),
-    ("rectifier gain, negative half", "rect_gain_neg", 1, 3),
-    ("rectifier offset (pA)", "rect_offset_pa", 1, 1),
-    ("rectifier dead zone (pA)", "rect_dead_zone_pa", 1, 1),
-    ("rectifier idle (pA)", "rect_idle_pa", 1, 2),
-    ("low-pass gain at 1 nA", "lpf_gain", 1, 3),
-    ("low-pass exponent", "lpf_exponent", 1, 4),
-    ("low-pass offset (pA)", "lpf_offset_pa", 1, 2),
-    ("low-pass pole (Hz)", "lpf_fc_hz", 1, 0),
-    ("input noise, 700 Hz to 1.4 kHz, code 9 (uV rms)", "model_vn_uvrms", 1, 1),
+    ("envelope deviation, 0.1 to 10 mV (dB)", "env_dev_db", 2),
+    ("model f0 (Hz)", "model_f0_hz", 0),
+    ("transistors' f0, bpf_ac in the same run (Hz)", "chan_f0_hz", 0),
+    ("f0 error (%)", "f0_err_pct", 2),
+    ("model Q", "model_q", 3),
+    ("transistors' Q", "chan_q", 3),
+    ("I0 = sqrt(I_c1 I_a2) (nA)", "i0_na", 2),
+    ("damping current I_q (nA)", "i_damping_na", 2),
+    ("slope factor n", "slope_n", 3),
+    ("C1, node (pF)", "c1_pf", 1),
+    ("C2, node (pF)", "c2_pf", 1),
+    ("I_IN (nA)", "i_in_na", 2),
+    ("compression amplitude a_c (nA)", "compression_na", 0),
+    ("OTA gm at code 9 (uA/V)", "gm_ua_v", 3),
+    ("OTA tanh range V_lin (mV)", "v_lin_mv", 1),
+    ("tail per code step (nA)", "tail_unit_na", 3),
+    ("rectifier gain, positive half", "rect_gain_pos", 3),
+    ("rectifier gain, negative half", "rect_gain_neg", 3),
+    ("rectifier offset (pA)", "rect_offset_pa", 1),
+    ("rectifier dead zone (pA)", "rect_dead_zone_pa", 1),
+    ("rectifier idle (pA)", "rect_idle_pa", 2),
+    ("low-pass gain at 1 nA", "lpf_gain", 3),
+    ("low-pass exponent", "lpf_exponent", 4),
+    ("low-pass offset (pA)", "lpf_offset_pa", 2),
+    ("low-pass pole (Hz)", "lpf_fc_hz", 0),
+    ("input noise, 700 Hz to 1.4 kHz, code 9 (uV rms)", "model_vn_uvrms", 1),
 )
 
 
@@ -144,11 +144,11 @@ def main(argv):
             lines.append(f"| {corner} | {low * 1e3:.3g} to {high * 1e3:.3g} | "
                          + " / ".join(f"{m:+.2f}" for m in marks) + " |")
         lines += ["", "| parameter | " + " | ".join(CORNERS) + " |", "|---|" + "---|" * len(CORNERS)]
-        for label, key, scale, digits in PARAMETERS:
+        for label, key, digits in PARAMETERS:
             cells = []
             for corner in CORNERS:
                 value = models[corner][0]["figures"].get(key)
-                cells.append("-" if value is None or not math.isfinite(value) else f"{value * scale:.{digits}f}")
+                cells.append("-" if value is None or not math.isfinite(value) else f"{value:.{digits}f}")
             lines.append(f"| {label} | " + " | ".join(cells) + " |")
         lines += ["", "The model's f0 does not depend on the gain code: the code sets only the OTA's tail,",
                   "and the OTA adds only its output current at the core's input.",

@@ -38,11 +38,19 @@ def source(name, figure, netlists):
         return "RTL in Icarus"
     if figure.startswith("cfg_flow."):
         return "routed gate netlist, OpenSTA"
-    # every channel bench simulates the drawn core from its extraction (the [[cell]] entry of
-    # signoff/incus.toml); the run's netlist column names the other blocks' schematics
+    # the run's netlist column names the other blocks' schematics; the drawn cells are those
+    # the configuration gives a layout, which every channel bench simulates extracted
     if netlists - {"schematic", "extracted"}:
         raise TableError(f"{name}: unknown netlist {', '.join(sorted(netlists))}")
-    return "transistors: bpf_core extracted, other blocks schematic"
+    drawn = drawn_cells()
+    if not drawn:
+        return "transistors, schematic"
+    return f"transistors: {', '.join(drawn)} extracted, other blocks schematic"
+
+
+def drawn_cells():
+    with open(os.path.join(ROOT, "signoff/incus.toml"), "rb") as handle:
+        return [cell["name"] for cell in tomllib.load(handle).get("cell", []) if "layout" in cell]
 
 
 def limit_text(low, high, unit):
