@@ -10,66 +10,57 @@ xpi6 IN IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=
 xpi7 IN IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpc0 K0 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ copy unit, one of nine identical cells
 xpk0 X PKC K0 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ cell cascode, small drain at x
-xnf0_0 Z0 VCN NF0_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ fixed zero, three units in series: about 0.8 of i0/8
-xnf0_1 NF0_1 VCN NF0_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf0_2 NF0_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt0 Z0 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ trim copy, long against drain modulation
+xnf0_0 Z0 VCN NF0_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ fixed zero, two units in series: 0.69 to 0.73 of the copy at every corner
+xnf0_1 NF0_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt0 Z0 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ trim copy, one unit at the trim diode: the rest of the copy, 0.27 to 0.31
 xnk0 X ZC Z0 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ zero cascode, small drain at x
 xpc1 K1 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpk1 X PKC K1 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf1_0 Z1 VCN NF1_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf1_1 NF1_1 VCN NF1_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf1_2 NF1_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt1 Z1 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf1_0 Z1 VCN NF1_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf1_1 NF1_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt1 Z1 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnk1 X ZC Z1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc2 K2 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpk2 X PKC K2 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf2_0 Z2 VCN NF2_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf2_1 NF2_1 VCN NF2_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf2_2 NF2_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt2 Z2 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf2_0 Z2 VCN NF2_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf2_1 NF2_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt2 Z2 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnk2 X ZC Z2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc3 K3 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpk3 X PKC K3 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf3_0 Z3 VCN NF3_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf3_1 NF3_1 VCN NF3_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf3_2 NF3_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt3 Z3 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf3_0 Z3 VCN NF3_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf3_1 NF3_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt3 Z3 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnk3 X ZC Z3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc4 K4 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpk4 X PKC K4 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf4_0 Z4 VCN NF4_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf4_1 NF4_1 VCN NF4_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf4_2 NF4_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt4 Z4 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf4_0 Z4 VCN NF4_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf4_1 NF4_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt4 Z4 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnk4 X ZC Z4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc5 K5 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpk5 X PKC K5 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf5_0 Z5 VCN NF5_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf5_1 NF5_1 VCN NF5_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf5_2 NF5_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt5 Z5 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf5_0 Z5 VCN NF5_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf5_1 NF5_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt5 Z5 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnk5 X ZC Z5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc6 K6 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpk6 X PKC K6 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf6_0 Z6 VCN NF6_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf6_1 NF6_1 VCN NF6_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf6_2 NF6_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt6 Z6 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf6_0 Z6 VCN NF6_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf6_1 NF6_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt6 Z6 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnk6 X ZC Z6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc7 K7 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xpk7 X PKC K7 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf7_0 Z7 VCN NF7_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf7_1 NF7_1 VCN NF7_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf7_2 NF7_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt7 Z7 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf7_0 Z7 VCN NF7_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf7_1 NF7_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt7 Z7 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnk7 X ZC Z7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xpc8 K8 IN VDD VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ ninth cell: the class-a replica the servo balances
 xpk8 ZERO_A PKC K8 VDD sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xnf8_0 Z8 VCN NF8_1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf8_1 NF8_1 VCN NF8_2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnf8_2 NF8_2 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xnt8 Z8 TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xnf8_0 Z8 VCN NF8_1 VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnf8_1 NF8_1 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xnt8 Z8 TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xnk8 ZERO_A ZC Z8 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * copy cascode gate
 xpf VDD IN PKC VSS sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58  $ follower: pkc = in - 0.25 V, copies at vsd 0.35 V, past the saturation knee
@@ -98,13 +89,11 @@ xzr0 ZC ZC ZR1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2
 xzr1 ZR1 ZC ZR VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xzd ZR ZR VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=4 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ sets z near 0.3 V: fixed stacks saturated
 * trim pair
-xts0 TT VCN TS1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ pair tail, one unit in seven segments: 1.5 nA spans i0 +-5% at every corner
+xts0 TT VCN TS1 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ pair tail, one unit in five segments: 0.54 to 0.58 of the copy, so the servo balances copies 27% under to 23% over their nominal current
 xts1 TS1 VCN TS2 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xts2 TS2 VCN TS3 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xts3 TS3 VCN TS4 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xts4 TS4 VCN TS5 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xts5 TS5 VCN TS6 VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
-xts6 TS6 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
+xts4 TS4 VCN VSS VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xtp0 TD ZERO_B TP1 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ pair, four segments a side: linear range 0.19 V
 xtp1 TP1 ZERO_B TP2 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtp2 TP2 ZERO_B TP3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -115,7 +104,7 @@ xtr2 TR2 BM TR3 VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=
 xtr3 TR3 BM TT VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xtd TD TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ s-side current flipped into tn
 xtf TN TD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xntd TN TN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ trim diode, matches the trim copies
+xntd TN TN VSS VSS sky130_fd_pr__nfet_01v8 w=3 l=20 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ trim diode, matches the trim copies
 xtrd TRD TRD VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ reference-side diode for the boost detector
 * slew boost
 * once one side of the pair is starved, a pfet switch drives zero_a back into the pair's range
@@ -194,8 +183,10 @@ xof OUT DF VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2
 xcd0 CDM CDM ZERO_A VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ two pfet diodes: off below 0.9 V
 xcd1 VSS VSS CDM VDD sky130_fd_pr__pfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58
 xcu VDD VCNC ZERO_A VSS sky130_fd_pr__nfet_01v8 w=5 l=20 ad=1.45 as=1.45 pd=10.58 ps=10.58  $ follower of vcnc: lifts zero_a off vss, off near bm
+* bias line load
+xcv VSS VCN VSS VSS sky130_fd_pr__nfet_01v8 w=90 l=20 ad=26.1 as=26.1 pd=180.58 ps=180.58  $ gate as capacitor, 1800 um2: keeps the rectifier's gate area on vcn at 3400 um2, which filters the line's noise
 * servo capacitor
-xcs0 ZERO_A VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ three units: crossover 110 to 200 Hz
+xcs0 ZERO_A VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40  $ three units: crossover 235 to 290 Hz, for a zero that follows the core's settling
 xcs1 ZERO_A VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 xcs2 ZERO_A VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40
 * wire load: 2 fF + 1 fF per pin
@@ -266,23 +257,14 @@ cw_K6 K6 VSS 4f
 cw_K7 K7 VSS 4f
 cw_K8 K8 VSS 4f
 cw_NF0_1 NF0_1 VSS 4f
-cw_NF0_2 NF0_2 VSS 4f
 cw_NF1_1 NF1_1 VSS 4f
-cw_NF1_2 NF1_2 VSS 4f
 cw_NF2_1 NF2_1 VSS 4f
-cw_NF2_2 NF2_2 VSS 4f
 cw_NF3_1 NF3_1 VSS 4f
-cw_NF3_2 NF3_2 VSS 4f
 cw_NF4_1 NF4_1 VSS 4f
-cw_NF4_2 NF4_2 VSS 4f
 cw_NF5_1 NF5_1 VSS 4f
-cw_NF5_2 NF5_2 VSS 4f
 cw_NF6_1 NF6_1 VSS 4f
-cw_NF6_2 NF6_2 VSS 4f
 cw_NF7_1 NF7_1 VSS 4f
-cw_NF7_2 NF7_2 VSS 4f
 cw_NF8_1 NF8_1 VSS 4f
-cw_NF8_2 NF8_2 VSS 4f
 cw_OUT OUT VSS 4f
 cw_PFT1 PFT1 VSS 4f
 cw_PFT2 PFT2 VSS 4f
@@ -307,11 +289,9 @@ cw_TS1 TS1 VSS 4f
 cw_TS2 TS2 VSS 4f
 cw_TS3 TS3 VSS 4f
 cw_TS4 TS4 VSS 4f
-cw_TS5 TS5 VSS 4f
-cw_TS6 TS6 VSS 4f
 cw_TT TT VSS 5f
 cw_VBN VBN VSS 6f
-cw_VCN VCN VSS 86f
+cw_VCN VCN VSS 76f
 cw_VCNC VCNC VSS 3f
 cw_VCP VCP VSS 22f
 cw_X X VSS 20f

@@ -231,3 +231,9 @@ a figure of the documents is wrong. Figures in the last column are from the `.ci
        were not taken; the duplicate transient that each bench ran for its own op was
        removed instead, with every figure unchanged.
      - bpf_ac runs outside CI with power-up transients of 10 to 200 ms and the dc solution at the three corners and on 8 mismatch samples a corner (build/optran).
+   * - R33
+     - Fixed zero above its copy on low-I0 mismatch samples, trim at its floor: ss_cold
+       samples at -3.1 and 8.0 dB.
+     - high
+     - Fixed zero at 0.7 of the copy; wider trim and tail.
+     - function_mismatch: 13.1 to 18.0 dB.

@@ -36,7 +36,7 @@ still missed (see Results and signoff/pending).
 | ota_front | cells/ota_front.spice | five-transistor weak-inversion OTA, W = 100, L = 1 pfet pair, nfet mirror in moderate inversion, tail of GAIN+1 switched unit legs on VCP; output straight into the core's input diode |
 | bpf_core | cells/bpf_core.spice, layout/bpf_core.py | log-domain band-pass (Frey's state space) on nfet_01v8 in isolated p-wells; every current from units of VCN and VCP; damping a 2.5-unit sink; two flipped-follower copies (LS1, LS2); replica bias nodes VB1 and VB2 on 18 pF each; C1 = C2 = 80 units of 30 um x 30 um MIM in one common-centroid array with a dummy ring |
 | ope | cells/ope.spice | operating-point elimination: a 3 nA comparator on V1 against the replica VTH with about 20 mV of hysteresis (trip 69 to 77 mV under VTH, release near 49 mV under it), pull-down on V2 with its gate at VSS while V1 is valid |
-| fwr | cells/fwr.spice | current-mode full-wave rectifier: class-A pfet diode input, nine copy cells, the half-wave split after the copies, and a linear zero servo on the ninth (class-A) copy, crossing over near 50 to 160 Hz |
+| fwr | cells/fwr.spice | current-mode full-wave rectifier: class-A pfet diode input, nine copy cells, the half-wave split after the copies, and a linear zero servo on the ninth (class-A) copy, crossing over at 235 to 290 Hz |
 | lpf_smooth | cells/lpf_smooth.spice | first-order exact log-domain low-pass near 430 Hz, output IENV |
 | incus_channel | cells/incus_channel.spice | the top: the six leaves wired together, the state nodes' p-well junctions at their drawn sizes |
 

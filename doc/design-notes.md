@@ -54,6 +54,11 @@ not what holds start-up back.
 
 Start-up stays open; its figures are in the README.
 
+**Selectivity on mismatch samples (function_mismatch, at least 10 dB, a project row).**
+Missed on 2 of 8 ss_cold samples (-3.07 and 7.95 dB) with the rectifier's fixed zero at
+0.88 to 0.96 of its copy. Four trials of a resized zero and its servo, then the kept
+design, are under fwr; the row now holds at every corner (13.1 to 18.0 dB).
+
 ## Crossings
 
 Each block's shortest bench ran once, outside CI, at the crossings that the ranges
@@ -72,8 +77,8 @@ mirror keeps 0.31 to 0.40 V of margin (ota_front_dc), the bias units stay within
 | C | 1128 Hz | 1.47 | 0.37% |
 | D | 928 Hz | 1.51 | 0.71% |
 
-The block benches' own misses repeat there: idle IENV 3.9 to 6.6 pA, the rectifier's
-zero 6.3 to 8.3 ms from a rail, the low-pass 5.8 to 7.8 ms from VDD (fwr_tran, lpf_ac).
+The block benches' own misses repeat there (these runs predate the rectifier's resized
+zero, see fwr): idle IENV 3.9 to 6.6 pA, the rectifier's zero 6.3 to 8.3 ms from a rail, the low-pass 5.8 to 7.8 ms from VDD (fwr_tran, lpf_ac).
 The block bench bpf_core_ac feeds the core fixed, not PTAT, currents, so its centre
 frequency at the crossings (778 to 1211 Hz) is not the channel's.
 
@@ -333,6 +338,63 @@ the 20 mV band (trip 69 to 77 mV under VTH, release at 49 mV over the corners).
 
 ## fwr
 
+**The zero servo ran out of range on mismatch samples.** The fixed zero (three W = 5
+units in series on VCN) carried 0.88 to 0.96 of the copy at the three corners, not the
+0.8 its comment gave, and the trim can only add to the sink. The core's output current
+spreads by 7.4% (one sigma) over the mismatch samples, and the copies follow it; on
+samples with a low I0 the fixed zero alone sank more than the copy, the trim sat at its
+floor and the eight cells' shortfall passed through the split into IENV. On 8 mismatch
+samples (chan, function_mismatch) ss_cold samples 4 and 7 gave -3.07 and 7.95 dB of
+selectivity with 1.76 and 1.94 nA of idle IENV.
+
+The fixed zero is now two W = 3 units in series, 0.69 to 0.73 of the copy; the trim
+copies and their diode are one W = 3 unit each and carry the rest (0.27 to 0.31); the
+pair's tail is one unit in five segments (0.54 to 0.58 of the copy), so the servo
+balances copies from 27% under to 23% over their nominal current, more than three sigma
+of I0 each way; the capacitor stays at three units, crossover 235 to 290 Hz. The smaller
+fixed zeros took gate area off VCN, and the bias line's share of the noise rose with it
+(30.00 uV at tt against 29.93, trial 3 below); an 1800 um2 gate capacitor keeps the
+rectifier's gate area on VCN at its former 3400 um2 (29.92 uV at tt). The ratios are
+from an operating-point run of the channel rig that reads the ninth cell's devices, the
+crossover from stab's ZERO loop, both outside CI. On the same samples selectivity is
+15.5 to 17.0 dB at tt, 15.2 to 18.0 at ss_cold and 13.1 to 15.1 at ff_hot. The servo
+nulls only its ninth cell: the eight cells' own mismatch leaves 14 to 621 pA of idle
+IENV on the samples (idle_mismatch, stretch).
+
+Trials came first (signoff sim of chan, bpf_ac, fwr_tran, startup, noise, stab and the
+model at the corners named, outside CI):
+
+1. Five W = 5 fixed units in series, W = 5 trim units, the tail in three segments (a
+   trim range of 0.9 of the copy), seven capacitor units: every row held, but xmn's
+   capacitance couples X into BM, the pair's reference, and the loop X, BM, pair, trim,
+   X rang near 500 Hz at ss_cold (BM moved 1.8 times as far as ZERO_B): q on one tt
+   sample fell from 1.47 to 1.32 and f0 without mismatch moved 0.7% (bpf_ac).
+2. The same with the pair on its own replica of BM, off X: no ringing, but 0.2 nA tones
+   rectified at 0.905 of ideal at ss_cold (0.966 before), the envelope on the model
+   strayed 0.72 to 0.98 dB (0.19 to 0.33 before), and start-up from states 1 to 8 at
+   ff_hot took about 0.8 ms longer. With five capacitor units, then W = 3 trim units,
+   then three W = 3 fixed units, start-up was faster, but the envelope still strayed
+   0.97 dB at ss_cold and 0.5 nA tones at 4 kHz rectified at 0.72 of ideal: the loop
+   through BM had been lifting small tones.
+3. Back at BM, three W = 3 fixed units (0.48 to 0.51 of the copy), the three-segment
+   tail, five capacitor units: q and f0 over 30 samples at tt and ss_cold as before, but
+   ff_hot sample 3 at 1217 Hz (1194 before), the model's core deck at 979 Hz at ss_cold
+   (893 before) and noise 30.00 uV at tt. The loop through BM grows with the tail, which
+   the wide trim range needed.
+4. The kept sizes with four and with five capacitor units: fw_db 0.73 and 0.63 dB at
+   ss_cold, but start-up slower in places (from state 10 at tt 9.6 ms with four, 9.4
+   before; from states 1 to 8 at ff_hot 8.2 to 8.8 ms with five, 7.0 to 7.7 before).
+
+In the kept design the tail, at 0.56 of the copy against 0.41 before, holds the loop
+through BM to 1.4 times its former gain: over 30 samples at ff_hot f0 is 1078.5 to
+1194.2 Hz and q 1.447 to 1.558 (as before), and the model's core deck gives 900.6 Hz at
+ss_cold. The faster servo (235 to 290 Hz against 99 Hz at tt before) lifts fw_db to
+0.77, 0.88 and 0.56 dB at tt, ss_cold and ff_hot (0.45, 0.37 and 0.32 before) against
++-1. Start-up is faster from every state: from states 1 to 8 IENV is valid after 6.1
+to 6.8 ms at tt (9.0 to 9.8 before), 7.4 to 8.8 at ss_cold (none within 10 ms before)
+and 5.6 to 6.1 at ff_hot (7.0 to 7.7); from the two states past the elimination
+threshold after 4.3 to 6.1 ms (5.0 to 10).
+
 **The servo sensing the half-wave outputs had no gain at idle**: both halves are
 off there, and its path ran through picoampere mirrors with poles at a few hertz. The
 servo balances a ninth, linear copy cell (class A).
@@ -348,7 +410,8 @@ devices are used; 0.5 nA tones at 4 kHz still rectify at 0.77 to 0.81 of ideal
 (fwr_tran), listed.
 
 **Servo windup from the rails took more than 12 ms.** Clamps and two switches that drive
-the servo node back when one side of its pair starves bring it to 6 to 7.5 ms.
+the servo node back when one side of its pair starves bring it to 5.8 to 7.2 ms
+(fwr_tran, from VSS and from VDD, at the three corners).
 
 **Trapezoidal ringing gave 80 to 240 pA of error on picoampere ammeters** in long runs;
 the rectifier's benches integrate with gear.
