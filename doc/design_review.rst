@@ -10,7 +10,9 @@ row gives the failing case that was shown, its severity, what the design does ab
 and the run that answers it. Severity is high where a row of the specification fails,
 medium where a row passes only by chance or a check is blind, and low where a margin or
 a figure of the documents is wrong. Figures in the last column are from the `.ci/run` of
-2026-12-22 named in the README, unless a block bench or a run outside CI is named.
+2026-12-22 on commit e2918a4, before the rectifier's zero was resized (R33), whose own
+figures are from the run of 2026-12-23 named in the README, unless a block bench or a
+run outside CI is named.
 
 .. list-table::
    :header-rows: 1

@@ -65,29 +65,29 @@ OUT_A and OUT_B.
 bpf_core is the extracted layout in every channel bench; the other blocks are schematics
 with estimated wire loads. The model rows come from the model fitted at the same corner,
 the logic rows from the register's RTL and its routed netlist. f0 and q take 30
-fixed-seed mismatch samples at each corner, so their columns give the range over the
-samples. The table is written by tools/results_table.py from the run it names, and
+fixed-seed mismatch samples at each corner, function_mismatch and idle_mismatch 8, so
+their columns give the range over the samples. The table is written by tools/results_table.py from the run it names, and
 doc/datasheet.md carries the same table.
 
 <!-- results -->
-Figures from the `.ci/run` of 2026-12-22 on a clean clone of commit e2918a4 (`signoff run signoff/incus.toml`, build/signoff/incus/spec/values.csv).
+Figures from the `.ci/run` of 2026-12-23 on a clean clone of commit 80787a3 (`signoff run signoff/incus.toml`, build/signoff/incus/spec/values.csv).
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| f0 | bpf_ac.f0_hz | 750 to 1250 Hz | 951.4 to 1056 (30 samples) | 846.1 to 940.3 (30 samples) | 1078 to 1194 (30 samples) | transistors: bpf_core extracted, other blocks schematic | met |
-| q | bpf_ac.q | 1.12 to 1.68 | 1.416 to 1.55 (30 samples) | 1.397 to 1.54 (30 samples) | 1.446 to 1.558 (30 samples) | transistors: bpf_core extracted, other blocks schematic | met |
-| noise | noise.vn_uvrms | at most 12 uV | 29.93 | 29.86 | 31.22 | transistors: bpf_core extracted, other blocks schematic | missed |
-| noise_stretch | noise.vn_uvrms | at most 8 uV | 29.93 | 29.86 | 31.22 | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
-| thd | thd.thd_pct | at most 1 % | 0.6261 | 0.5744 | 0.6404 | transistors: bpf_core extracted, other blocks schematic | met |
-| startup | startup.t_valid_ms | at most 5 ms | 6.565 to 10 (12 runs) | 10 | 5.048 to 10 (12 runs) | transistors: bpf_core extracted, other blocks schematic | missed |
+| f0 | bpf_ac.f0_hz | 750 to 1250 Hz | 951.5 to 1056 (30 samples) | 846 to 939.4 (30 samples) | 1079 to 1194 (30 samples) | transistors: bpf_core extracted, other blocks schematic | met |
+| q | bpf_ac.q | 1.12 to 1.68 | 1.419 to 1.549 (30 samples) | 1.398 to 1.539 (30 samples) | 1.447 to 1.558 (30 samples) | transistors: bpf_core extracted, other blocks schematic | met |
+| noise | noise.vn_uvrms | at most 12 uV | 29.92 | 29.84 | 31.21 | transistors: bpf_core extracted, other blocks schematic | missed |
+| noise_stretch | noise.vn_uvrms | at most 8 uV | 29.92 | 29.84 | 31.21 | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
+| thd | thd.thd_pct | at most 1 % | 0.6266 | 0.5748 | 0.6426 | transistors: bpf_core extracted, other blocks schematic | met |
+| startup | startup.t_valid_ms | at most 5 ms | 4.776 to 10 (13 runs) | 5.703 to 10 (11 runs) | 4.322 to 10 (12 runs) | transistors: bpf_core extracted, other blocks schematic | missed |
 | startup_states | startup.n_valid | at least 10 | 0 | 0 | 0 | transistors: bpf_core extracted, other blocks schematic | missed |
-| power | power.p_uw | at most 1 uW | 0.9757 | 0.9718 | 0.9764 | transistors: bpf_core extracted, other blocks schematic | met |
-| power_stretch | power.p_uw | at most 0.5 uW | 0.9757 | 0.9718 | 0.9764 | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
-| envelope | model.env_dev_db | at most 1 dB | 0.2869 | 0.3255 | 0.1893 | model (fitted from block simulations at the corner) | met |
-| model_f0 | model.f0_err_pct | at most 5 % | 0.2322 | 0.287 | 0.8964 | model (fitted from block simulations at the corner) | met |
-| function_tt | chan.sel_db | at least 10 dB | 15.91 | (tt only) | (tt only) | transistors: bpf_core extracted, other blocks schematic | met |
-| function | chan.sel_db | at least 10 dB | 15.91 | 14.65 | 13.98 | transistors: bpf_core extracted, other blocks schematic | met |
-| stability | stab.pm_deg | at least 45 deg | 55.46 to 86.33 (3 runs) | 57.82 to 87.24 (3 runs) | 52.97 to 87.01 (3 runs) | transistors: bpf_core extracted, other blocks schematic | met |
+| power | power.p_uw | at most 1 uW | 0.9794 | 0.9755 | 0.9801 | transistors: bpf_core extracted, other blocks schematic | met |
+| power_stretch | power.p_uw | at most 0.5 uW | 0.9794 | 0.9755 | 0.9801 | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
+| envelope | model.env_dev_db | at most 1 dB | 0.3026 | 0.3289 | 0.2085 | model (fitted from block simulations at the corner) | met |
+| model_f0 | model.f0_err_pct | at most 5 % | 0.4534 | 0.3179 | 0.1614 | model (fitted from block simulations at the corner) | met |
+| function_tt | chan.sel_db | at least 10 dB | 15.93 | (tt only) | (tt only) | transistors: bpf_core extracted, other blocks schematic | met |
+| function | chan.sel_db | at least 10 dB | 15.93 | 16.64 | 14.07 | transistors: bpf_core extracted, other blocks schematic | met |
+| stability | stab.pm_deg | at least 45 deg | 55.46 to 89.59 (3 runs) | 57.82 to 94.63 (3 runs) | 52.97 to 90.3 (3 runs) | transistors: bpf_core extracted, other blocks schematic | met |
 | logic_bench | cfg_tb.failures | at most 0 | 0 | (tt only) | (tt only) | RTL in Icarus | met |
 | logic_reset | cfg_tb.unknown_after_reset | at most 0 | 0 | (tt only) | (tt only) | RTL in Icarus | met |
 | logic_route | cfg_flow.violations | at most 0 | 0 | (tt only) | (tt only) | routed gate netlist, OpenSTA | met |
@@ -96,30 +96,32 @@ Figures from the `.ci/run` of 2026-12-22 on a clean clone of commit e2918a4 (`si
 | logic_setup_fast | cfg_flow.setup_slack_fast_ns | at least 0 ns | 29.29 | (tt only) | (tt only) | routed gate netlist, OpenSTA | met |
 | logic_hold_fast | cfg_flow.hold_slack_fast_ns | at least 0 ns | 0.1728 | (tt only) | (tt only) | routed gate netlist, OpenSTA | met |
 | logic_derate | cfg_flow.derate_pct | at least 5 % | 5 | (tt only) | (tt only) | routed gate netlist, OpenSTA | met |
-| fw_db | chan.fw_db | -1 to 1 dB | 0.4541 | 0.3646 | 0.3213 | transistors: bpf_core extracted, other blocks schematic | met |
+| fw_db | chan.fw_db | -1 to 1 dB | 0.7668 | 0.8847 | 0.5624 | transistors: bpf_core extracted, other blocks schematic | met |
+| function_mismatch | chan.sel_db | at least 10 dB | 15.51 to 17.01 (8 samples) | 15.24 to 18.04 (8 samples) | 13.14 to 15.05 (8 samples) | transistors: bpf_core extracted, other blocks schematic | met |
+| idle_mismatch | chan.idle_pa | at most 3 pA | 17.72 to 558.2 (8 samples) | 19.61 to 525.1 (8 samples) | 14.28 to 620.6 (8 samples) | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
 | equilibria | statespace.n_equilibria | exactly 1 | 1 | 1 | 1 | transistors: bpf_core extracted, other blocks schematic | met |
-| gain_step | cfg_cosim.gain_step_db | 3.4 to 4.1 dB | 3.621 | 3.573 | 3.73 | transistors: bpf_core extracted, other blocks schematic | met |
+| gain_step | cfg_cosim.gain_step_db | 3.4 to 4.1 dB | 3.608 | 3.552 | 3.721 | transistors: bpf_core extracted, other blocks schematic | met |
 <!-- /results -->
 
-The run took 35 minutes on 8 cores in a clean clone with an empty HOME (`.ci/run`, rc 0)
+The run took 38 minutes on 8 cores in a clean clone with an empty HOME (`.ci/run`, rc 0)
 and ended SIGNOFF OPEN, with every missed row in signoff/pending; the drawn core's own
 configuration ended SIGNOFF PASS. The nominal gain code is 9 (tail 100 nA, OTA gm
 1.20 uA/V at tt); the power row runs code 15 (tail 160 nA). At the nominal code E(1k) is
-2.71 nA at 2.5 mV rms at tt (2.11 at ss_cold, 3.04 at ff_hot), and the idle IENV is 5.5,
-4.2 and 6.7 pA (chan).
+2.81 nA at 2.5 mV rms at tt (2.24 at ss_cold, 3.13 at ff_hot), and the idle IENV is 5.1,
+3.9 and 6.6 pA (chan).
 
 | loop (stab.pm_deg) | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | LS1, the V1 copy follower | 55.5 deg | 57.8 | 53.0 |
 | LS2, the V2 copy follower | 60.4 | 63.2 | 57.5 |
-| ZERO, the rectifier's zero servo | 86.3 | 87.2 | 87.0 |
+| ZERO, the rectifier's zero servo | 89.6 | 94.6 | 90.3 |
 
 The model follows the transistors within 0.3 dB on the envelope at 0.1, 1 and 10 mV rms
-at tt and within 0.9% on f0 at every corner; its parameters and long records (the
+at tt and within 0.5% on f0 at every corner; its parameters and long records (the
 envelope from 0.01 to 30 mV rms, f0 and noise at every gain code) are in
 doc/model_records.md. The register routes into 112 cells with no violation; its hold
 slack is 0.17 ns at the fast corner with the 5% derate. In cfg_cosim the register's RTL
-writes code 15 over its reset code 9 and the envelope steps 3.57 to 3.73 dB (the pair's
+writes code 15 over its reset code 9 and the envelope steps 3.55 to 3.72 dB (the pair's
 gm rises 1.52 times for the tail's 1.6).
 
 Planted faults, each caught in the same run: one C1 unit of the drawn core left open
@@ -131,7 +133,7 @@ the bit count wrapping, reset not restarting the count), each failing logic_benc
 logic_reset.
 
 Noise and start-up are missed after three recorded attempts each (doc/design-notes.md,
-doc/datasheet.md, Rows not met): the class-A core's many shot-noise branches give 29.9 to
+doc/datasheet.md, Rows not met): the class-A core's many shot-noise branches give 29.8 to
 31.2 uV, and IENV, behind the rectifier's zero servo, and the bias lines take longer than
 5 ms.
 

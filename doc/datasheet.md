@@ -82,7 +82,8 @@ fast (ff, -40 C, 1.95 V) Liberty and a 5% derate early and late.
 
 The figures are simulated at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
 high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and
-capacitance). Centre frequency and Q take 30 fixed-seed mismatch samples at each corner.
+capacitance). Centre frequency and Q take 30 fixed-seed mismatch samples at each corner,
+the selectivity and idle IENV of function_mismatch and idle_mismatch 8.
 
 ## Results
 
@@ -92,24 +93,24 @@ extracted layout and the other blocks' schematics) or from the register's RTL an
 routed netlist. The table is written by tools/results_table.py from the named run.
 
 <!-- results -->
-Figures from the `.ci/run` of 2026-12-22 on a clean clone of commit e2918a4 (`signoff run signoff/incus.toml`, build/signoff/incus/spec/values.csv).
+Figures from the `.ci/run` of 2026-12-23 on a clean clone of commit 80787a3 (`signoff run signoff/incus.toml`, build/signoff/incus/spec/values.csv).
 
 | row | figure | limit | tt | ss_cold | ff_hot | source | status |
 |---|---|---|---|---|---|---|---|
-| f0 | bpf_ac.f0_hz | 750 to 1250 Hz | 951.4 to 1056 (30 samples) | 846.1 to 940.3 (30 samples) | 1078 to 1194 (30 samples) | transistors: bpf_core extracted, other blocks schematic | met |
-| q | bpf_ac.q | 1.12 to 1.68 | 1.416 to 1.55 (30 samples) | 1.397 to 1.54 (30 samples) | 1.446 to 1.558 (30 samples) | transistors: bpf_core extracted, other blocks schematic | met |
-| noise | noise.vn_uvrms | at most 12 uV | 29.93 | 29.86 | 31.22 | transistors: bpf_core extracted, other blocks schematic | missed |
-| noise_stretch | noise.vn_uvrms | at most 8 uV | 29.93 | 29.86 | 31.22 | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
-| thd | thd.thd_pct | at most 1 % | 0.6261 | 0.5744 | 0.6404 | transistors: bpf_core extracted, other blocks schematic | met |
-| startup | startup.t_valid_ms | at most 5 ms | 6.565 to 10 (12 runs) | 10 | 5.048 to 10 (12 runs) | transistors: bpf_core extracted, other blocks schematic | missed |
+| f0 | bpf_ac.f0_hz | 750 to 1250 Hz | 951.5 to 1056 (30 samples) | 846 to 939.4 (30 samples) | 1079 to 1194 (30 samples) | transistors: bpf_core extracted, other blocks schematic | met |
+| q | bpf_ac.q | 1.12 to 1.68 | 1.419 to 1.549 (30 samples) | 1.398 to 1.539 (30 samples) | 1.447 to 1.558 (30 samples) | transistors: bpf_core extracted, other blocks schematic | met |
+| noise | noise.vn_uvrms | at most 12 uV | 29.92 | 29.84 | 31.21 | transistors: bpf_core extracted, other blocks schematic | missed |
+| noise_stretch | noise.vn_uvrms | at most 8 uV | 29.92 | 29.84 | 31.21 | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
+| thd | thd.thd_pct | at most 1 % | 0.6266 | 0.5748 | 0.6426 | transistors: bpf_core extracted, other blocks schematic | met |
+| startup | startup.t_valid_ms | at most 5 ms | 4.776 to 10 (13 runs) | 5.703 to 10 (11 runs) | 4.322 to 10 (12 runs) | transistors: bpf_core extracted, other blocks schematic | missed |
 | startup_states | startup.n_valid | at least 10 | 0 | 0 | 0 | transistors: bpf_core extracted, other blocks schematic | missed |
-| power | power.p_uw | at most 1 uW | 0.9757 | 0.9718 | 0.9764 | transistors: bpf_core extracted, other blocks schematic | met |
-| power_stretch | power.p_uw | at most 0.5 uW | 0.9757 | 0.9718 | 0.9764 | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
-| envelope | model.env_dev_db | at most 1 dB | 0.2869 | 0.3255 | 0.1893 | model (fitted from block simulations at the corner) | met |
-| model_f0 | model.f0_err_pct | at most 5 % | 0.2322 | 0.287 | 0.8964 | model (fitted from block simulations at the corner) | met |
-| function_tt | chan.sel_db | at least 10 dB | 15.91 | (tt only) | (tt only) | transistors: bpf_core extracted, other blocks schematic | met |
-| function | chan.sel_db | at least 10 dB | 15.91 | 14.65 | 13.98 | transistors: bpf_core extracted, other blocks schematic | met |
-| stability | stab.pm_deg | at least 45 deg | 55.46 to 86.33 (3 runs) | 57.82 to 87.24 (3 runs) | 52.97 to 87.01 (3 runs) | transistors: bpf_core extracted, other blocks schematic | met |
+| power | power.p_uw | at most 1 uW | 0.9794 | 0.9755 | 0.9801 | transistors: bpf_core extracted, other blocks schematic | met |
+| power_stretch | power.p_uw | at most 0.5 uW | 0.9794 | 0.9755 | 0.9801 | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
+| envelope | model.env_dev_db | at most 1 dB | 0.3026 | 0.3289 | 0.2085 | model (fitted from block simulations at the corner) | met |
+| model_f0 | model.f0_err_pct | at most 5 % | 0.4534 | 0.3179 | 0.1614 | model (fitted from block simulations at the corner) | met |
+| function_tt | chan.sel_db | at least 10 dB | 15.93 | (tt only) | (tt only) | transistors: bpf_core extracted, other blocks schematic | met |
+| function | chan.sel_db | at least 10 dB | 15.93 | 16.64 | 14.07 | transistors: bpf_core extracted, other blocks schematic | met |
+| stability | stab.pm_deg | at least 45 deg | 55.46 to 89.59 (3 runs) | 57.82 to 94.63 (3 runs) | 52.97 to 90.3 (3 runs) | transistors: bpf_core extracted, other blocks schematic | met |
 | logic_bench | cfg_tb.failures | at most 0 | 0 | (tt only) | (tt only) | RTL in Icarus | met |
 | logic_reset | cfg_tb.unknown_after_reset | at most 0 | 0 | (tt only) | (tt only) | RTL in Icarus | met |
 | logic_route | cfg_flow.violations | at most 0 | 0 | (tt only) | (tt only) | routed gate netlist, OpenSTA | met |
@@ -118,28 +119,34 @@ Figures from the `.ci/run` of 2026-12-22 on a clean clone of commit e2918a4 (`si
 | logic_setup_fast | cfg_flow.setup_slack_fast_ns | at least 0 ns | 29.29 | (tt only) | (tt only) | routed gate netlist, OpenSTA | met |
 | logic_hold_fast | cfg_flow.hold_slack_fast_ns | at least 0 ns | 0.1728 | (tt only) | (tt only) | routed gate netlist, OpenSTA | met |
 | logic_derate | cfg_flow.derate_pct | at least 5 % | 5 | (tt only) | (tt only) | routed gate netlist, OpenSTA | met |
-| fw_db | chan.fw_db | -1 to 1 dB | 0.4541 | 0.3646 | 0.3213 | transistors: bpf_core extracted, other blocks schematic | met |
+| fw_db | chan.fw_db | -1 to 1 dB | 0.7668 | 0.8847 | 0.5624 | transistors: bpf_core extracted, other blocks schematic | met |
+| function_mismatch | chan.sel_db | at least 10 dB | 15.51 to 17.01 (8 samples) | 15.24 to 18.04 (8 samples) | 13.14 to 15.05 (8 samples) | transistors: bpf_core extracted, other blocks schematic | met |
+| idle_mismatch | chan.idle_pa | at most 3 pA | 17.72 to 558.2 (8 samples) | 19.61 to 525.1 (8 samples) | 14.28 to 620.6 (8 samples) | transistors: bpf_core extracted, other blocks schematic | missed (stretch) |
 | equilibria | statespace.n_equilibria | exactly 1 | 1 | 1 | 1 | transistors: bpf_core extracted, other blocks schematic | met |
-| gain_step | cfg_cosim.gain_step_db | 3.4 to 4.1 dB | 3.621 | 3.573 | 3.73 | transistors: bpf_core extracted, other blocks schematic | met |
+| gain_step | cfg_cosim.gain_step_db | 3.4 to 4.1 dB | 3.608 | 3.552 | 3.721 | transistors: bpf_core extracted, other blocks schematic | met |
 <!-- /results -->
 
 ### Rows not met
 
-- **noise**: 29.9 uV rms at tt, 29.9 at ss_cold and 31.2 at ff_hot against 12 (and the
+- **noise**: 29.9 uV rms at tt, 29.8 at ss_cold and 31.2 at ff_hot against 12 (and the
   stretch 8). The core gives 28 to 29 uV of it, spread over many shot-noise branches of 3
   to 9 uV each (its log-domain devices, both followers, the mc1 gate diodes, the replica
   stacks); the bias lines add 8.6 uV and the OTA 5.7 (noise bench shares at tt). Three
   recorded attempts took it from 104 to 29.9 uV; a class-A core at 35 nA inside 1 uW
   cannot reach 12 uV, and the class-AB core that would is not built. The model agrees:
   no gain code reaches 12 uV (17.8 uV at code 15).
-- **startup** and **startup_states**: 5.0 to 10 ms against 5, and none of the ten states
-  within 5 ms. The core's own output is valid after 2.4 to 4.5 ms from states 1 to 8 and
-  from the two states past the elimination threshold, but IENV comes last everywhere: the
-  rectifier's linear zero servo (time constant near 1 ms) must follow the core's settling
-  to 0.1 nA, and the low-pass falls from VDD slowly. States 9, 10 and the supply ramp
-  also wait for the bias lines (VCN 3.4 to 4.0 ms, VCP over 6 ms from VSS).
-- **power_stretch**: 0.976 uW against the stretch 0.5 uW (the row of 1 uW is met with
-  2.4% margin at code 15).
+- **startup** and **startup_states**: 4.3 to 10 ms against 5, and none of the ten states
+  within 5 ms; only the two states past the elimination threshold are valid within 5 ms,
+  at tt and ff_hot. The core's own output is valid after 2.3 to 3.8 ms from states 1 to 8
+  and from those two states, but IENV comes last everywhere (5.7 to 8.8 ms from states 1
+  to 8): the rectifier's linear zero servo (crossover 235 to 290 Hz) must follow the
+  core's settling to 0.1 nA, and the low-pass falls from VDD slowly. States 9, 10 and the
+  supply ramp also wait for the bias lines (VCN 3.4 to 4.0 ms, VCP over 6 ms from VSS).
+- **power_stretch**: 0.975 to 0.980 uW against the stretch 0.5 uW (the row of 1 uW is met
+  with 2.0% margin at code 15).
+- **idle_mismatch** (stretch): 14 to 621 pA of idle IENV over the mismatch samples against
+  the 3 pA of the design plan: the rectifier's zero servo nulls only its ninth cell, and
+  the eight cells' own offsets pass the split into IENV.
 
 ## Model
 
@@ -159,15 +166,16 @@ it is typed in from another run.
 The model's fitted parameters at each corner, with the transistor figures they are
 compared with, are printed by the `model` bench and tabled in doc/model_records.md (the
 same run as the results table). At tt: I0 = 36.97 nA, I_q = 25.73 nA, n = 1.505,
-C1 = 149.2 pF and C2 = 148.4 pF give f0 = 1016 Hz against the channel's 1014 Hz and
-Q = 1.441 against 1.473; the OTA's gm is 1.24 uA/V at code 9 with a tanh range of 81 mV;
-the rectifier's halves have gains of 0.97 and 1.12 with 9 pA of offset and of dead zone;
+C1 = 149.2 pF and C2 = 148.4 pF give f0 = 1016 Hz against the channel's 1011 Hz and
+Q = 1.441 against 1.478; the OTA's gm is 1.24 uA/V at code 9 with a tanh range of 81 mV;
+the rectifier's halves have gains of 0.98 and 1.14 with 6.6 pA of offset and 2.9 pA of
+dead zone;
 the low-pass has a gain of 1.03 at 1 nA and its pole at 430 Hz. The model's input noise
 at code 9 is 28.5 uV rms against the noise bench's 29.9 uV: it leaves out the rectifier
 and the correlation of the shared bias lines.
 
-Against the channel's own transient at tt, the model's mean IENV is 0.29 dB high at
-0.1 mV rms, 0.14 dB at 1 mV and 0.07 dB at 10 mV (106 pA, 1.09 nA and 10.7 nA on
+Against the channel's own transient at tt, the model's mean IENV is 0.23 dB low at
+0.1 mV rms, 0.04 dB at 1 mV and 0.06 dB at 10 mV (116 pA, 1.14 nA and 11.0 nA on
 transistors).
 
 The envelope against input level, model against the channel's own transient at tt (three
@@ -185,12 +193,13 @@ From the model of the same CI run (tools/model_records.py on its model folders; 
 
 | corner | envelope within +-1 dB of k v | at 0.01 mV | at 30 mV | input noise, code 0 / 9 / 15 |
 |---|---|---|---|---|
-| tt | 0.027 to 24 mV rms | -1.20 dB | -1.79 dB | 280 / 28.5 / 18.0 uV rms |
-| ss_cold | 0.042 to 21.5 mV rms | -1.33 dB | -2.08 dB | 276 / 28.1 / 17.8 uV rms |
-| ff_hot | 0.022 to 26.8 mV rms | -0.83 dB | -1.27 dB | 292 / 29.7 / 18.8 uV rms |
+| tt | 0.020 to 24 mV rms | -1.85 dB | -1.83 dB | 280 / 28.5 / 18.0 uV rms |
+| ss_cold | 0.042 to 21.5 mV rms | -1.95 dB | -2.10 dB | 276 / 28.1 / 17.8 uV rms |
+| ff_hot | 0.01 (the record's lowest) to 26.8 mV rms | -0.61 dB | -1.29 dB | 292 / 29.7 / 18.8 uV rms |
 
-The envelope leaves the +-1 dB band below about 0.03 mV rms, where the rectifier's 9 pA
-dead zone and offset take a visible share of a 20 pA tone, and above about 24 mV rms,
+The envelope leaves the +-1 dB band below 0.02 mV rms at tt and 0.04 at ss_cold (at
+ff_hot it stays inside down to 0.01 mV), where the rectifier's offset and dead zone of a
+few pA take a visible share of an envelope of 20 to 40 pA, and above about 24 mV rms,
 where the OTA's output reaches -IIN and the core's input stops there. No gain code meets
 the specification's 12 uV of input noise in the model: the best is 17.8 uV at code 15,
 because the core's own noise, referred through the OTA's gm, dominates at every code.

@@ -392,7 +392,7 @@ ss_cold. The faster servo (235 to 290 Hz against 99 Hz at tt before) lifts fw_db
 0.77, 0.88 and 0.56 dB at tt, ss_cold and ff_hot (0.45, 0.37 and 0.32 before) against
 +-1. Start-up is faster from every state: from states 1 to 8 IENV is valid after 6.1
 to 6.8 ms at tt (9.0 to 9.8 before), 7.4 to 8.8 at ss_cold (none within 10 ms before)
-and 5.6 to 6.1 at ff_hot (7.0 to 7.7); from the two states past the elimination
+and 5.7 to 6.1 at ff_hot (7.0 to 7.7); from the two states past the elimination
 threshold after 4.3 to 6.1 ms (5.0 to 10).
 
 **The servo sensing the half-wave outputs had no gain at idle**: both halves are
