@@ -239,3 +239,9 @@ run outside CI is named.
      - high
      - Fixed zero at 0.7 of the copy; wider trim and tail.
      - function_mismatch: 13.1 to 18.0 dB.
+   * - R34
+     - THD and 0.1 mV low end stated unconditionally: code 15 gives 1.04 to 1.23%; 0.1 mV
+       fails 6 of 8 ss_cold samples.
+     - low
+     - Code 9 named; low end and idle marked without mismatch.
+     - thd at code 15; idle_mismatch.

@@ -105,10 +105,13 @@ Figures from the `.ci/run` of 2026-12-23 on a clean clone of commit 80787a3 (`si
 
 The run took 38 minutes on 8 cores in a clean clone with an empty HOME (`.ci/run`, rc 0)
 and ended SIGNOFF OPEN, with every missed row in signoff/pending; the drawn core's own
-configuration ended SIGNOFF PASS. The nominal gain code is 9 (tail 100 nA, OTA gm
-1.20 uA/V at tt); the power row runs code 15 (tail 160 nA). At the nominal code E(1k) is
-2.81 nA at 2.5 mV rms at tt (2.24 at ss_cold, 3.13 at ff_hot), and the idle IENV is 5.1,
-3.9 and 6.6 pA (chan).
+configuration ended SIGNOFF PASS. Every row runs the nominal gain code 9 (tail 100 nA,
+OTA gm 1.20 uA/V at tt) unless it names another; the power rows run code 15 (tail
+160 nA), where a 10 mV rms tone exceeds the 1% THD limit (1.22 to 1.23% at tt and
+ff_hot, 1.04% at ss_cold; `signoff sim ... thd --at gain=15`, outside CI). At the nominal
+code E(1k) is 2.81 nA at 2.5 mV rms at tt (2.24 at ss_cold, 3.13 at ff_hot), and the idle
+IENV is 5.1, 3.9 and 6.6 pA without mismatch (chan) and 14 to 621 pA over the mismatch
+samples (idle_mismatch).
 
 | loop (stab.pm_deg) | tt | ss_cold | ff_hot |
 |---|---|---|---|

@@ -77,13 +77,27 @@ fast (ff, -40 C, 1.95 V) Liberty and a 5% derate early and late.
 | supply VDD | 1.62 | 1.8 | 1.98 | V |
 | temperature | 0 | 27 | 70 | C |
 | IREF (PTAT, through a pfet cascode) | | 10 x T / 300.15 K | | nA |
-| input tone at the microphone | 0.1 | 2.5 | 10 | mV rms |
+| input tone at the microphone | 0.1 (model, without mismatch) | 2.5 | 10 | mV rms |
 | gain code | 0 | 9 | 15 | |
 
 The figures are simulated at three corners: tt (1.8 V, 27 C), ss_cold (ss, 1.62 V, 0 C,
 high resistance and capacitance) and ff_hot (ff, 1.98 V, 70 C, low resistance and
 capacitance). Centre frequency and Q take 30 fixed-seed mismatch samples at each corner,
 the selectivity and idle IENV of function_mismatch and idle_mismatch 8.
+
+Every row is at gain code 9 unless it names another; the power rows run code 15. At
+code 15 a 10 mV rms tone at 1 kHz exceeds the 1% THD limit: 1.23% at tt, 1.04% at
+ss_cold and 1.22% at ff_hot (`signoff sim signoff/incus.toml thd --at gain=15` at each
+corner, outside CI, on commit 80787a3); the OTA's larger swing drives the class-A core
+deeper into its bias.
+
+The 0.1 mV rms low end is the model's, without mismatch. On mismatch samples the
+rectifier's offset sets the envelope's low end (idle IENV 14 to 621 pA over the samples,
+idle_mismatch), and there a 0.1 mV rms tone fails the envelope row's 1 dB: at ss_cold
+its envelope stands 4.9 to 12.9 dB above the proportional fit at 1 mV on 6 of 8 samples,
+and within 0.32 dB on the other two (a scratch copy of the model's envelope deck that
+measures the three means, on the 8 samples of function_mismatch, outside CI, on commit
+80787a3).
 
 ## Results
 
@@ -199,11 +213,14 @@ From the model of the same CI run (tools/model_records.py on its model folders; 
 
 The envelope leaves the +-1 dB band below 0.02 mV rms at tt and 0.04 at ss_cold (at
 ff_hot it stays inside down to 0.01 mV), where the rectifier's offset and dead zone of a
-few pA take a visible share of an envelope of 20 to 40 pA, and above about 24 mV rms,
-where the OTA's output reaches -IIN and the core's input stops there. No gain code meets
-the specification's 12 uV of input noise in the model: the best is 17.8 uV at code 15,
-because the core's own noise, referred through the OTA's gm, dominates at every code.
-The model's f0 does not depend on the code (1016, 903 and 1152 Hz at the three corners).
+few pA take a visible share of an envelope of 20 to 40 pA (the model's figures, without
+mismatch: on mismatch samples the rectifier's offset sets the low end, where a 0.1 mV
+rms tone fails the envelope row's 1 dB, as Operating conditions says), and above about
+24 mV rms, where the OTA's output reaches -IIN and the core's input stops there. No gain
+code meets the specification's 12 uV of input noise in the model: the best is 17.8 uV at
+code 15, because the core's own noise, referred through the OTA's gm, dominates at every
+code. The model's f0 does not depend on the code (1016, 903 and 1152 Hz at the three
+corners).
 
 ## Curves
 
