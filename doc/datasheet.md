@@ -92,7 +92,7 @@ corner, outside CI, on commit 80787a3); the OTA's larger swing drives the class-
 deeper into its bias.
 
 The 0.1 mV rms low end is the model's, without mismatch. On mismatch samples the
-rectifier's offset sets the envelope's low end (idle IENV 14 to 621 pA over the samples,
+rectifier's offset sets the envelope's low end (its idle IENV is under Rows not met,
 idle_mismatch), and there a 0.1 mV rms tone fails the envelope row's 1 dB: at ss_cold
 its envelope stands 4.9 to 12.9 dB above the proportional fit at 1 mV on 6 of 8 samples,
 and within 0.32 dB on the other two (a scratch copy of the model's envelope deck that
